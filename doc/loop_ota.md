@@ -34,7 +34,6 @@ Every stack of equal devices in series counts as one device of the summed length
 | XMNS, XMND1..2 NCAS branch | 6.6u/10u, 1.5u/10u two in series | low diode overdrive, so F1 and F2 stay clear of the input pair at every current |
 | XMNQ, XMPQ PCAS branch | 1.5u/10u, 2u/10u | PCAS about 1.32 V below VDD |
 | XMEN | 1u/0.5u | power-down of BOTA |
-| XCTAIL | cap_cmim 26u x 26u, 1 pF | holds TAIL against supply ripple, which the pair's gate capacitance would hand on to VA and VB (doc/failures/ota-tail-ripple-to-va.md) |
 
 Every device carries the kit's mismatch (mm_ok is left at its default). The NCAS diode was a stack of four 1u/10u devices, which put F1 and F2 at 0.68 V at 27 C. At the fast corner the operating point then found a second state with about ten times the core current, in which NCAS rose to 3.1 V and drove the input pair into triode.
 
@@ -51,11 +50,11 @@ The block figures come from benches/blocks/loop_ota_dc.sp and benches/blocks/ota
 | systematic offset | -0.081 mV | loop_ota_dc, tt |
 | offset sigma (limit 0.2 mV) | 0.278 mV | ota_offset, tt, seeds 1 to 30 |
 | offset mean, worst | 0.069 mV, 0.481 mV | ota_offset, tt, seeds 1 to 30 |
-| loop phase margin, crossover | 58.351 deg, 336.62 kHz | loop_stability, tt |
-| loop phase margin, crossover | 59.473 deg, 305.36 kHz | loop_stability, slow |
-| loop phase margin, crossover | 58.133 deg, 351.18 kHz | loop_stability, fast |
+| loop phase margin | 60.25 deg | loop_stability, tt |
+| loop phase margin | 61.50 deg | loop_stability, slow |
+| loop phase margin | 59.81 deg | loop_stability, fast |
 
-The loop figures are for the core with CF at cap_cmim 40u x 40u, CQ at 26u x 26u and the 1 pF tail capacitor XCTAIL (`signoff sim signoff/caution_therm.toml loop_stability --corner C --samples 0`, schematic). With the first CF of 20u x 20u the loop gave 48.7 deg at tt and 48.8 deg at slow (doc/failures/loop_phase_margin.md). Before XCTAIL and the larger CQ it gave 60.254, 61.504 and 59.81 deg. The offset misses its limit and stands in signoff/pending as ota_offset. With mismatch on every device, the earlier OTA (mirror 4u/7u) gave 0.238 mV over the same 30 seeds, so the input pair and sinks need more area or the sinks less gm.
+The loop figures are for the committed core (CF cap_cmim 40u x 40u, CQ 18u x 18u, no tail capacitor) from the whole sign-off run of 2026-12-25 06:58 (`signoff run signoff/caution_therm.toml`, schematic). With the first CF of 20u x 20u the loop gave 48.7 deg at tt and 48.8 deg at slow (doc/failures/loop_phase_margin.md). A 1 pF tail capacitor and a larger CQ were tried against 1 GHz ripple and taken out again (doc/failures/ripple-attempts.md, attempt 1). The offset misses its limit and stands in signoff/pending as ota_offset. With mismatch on every device, the earlier OTA (mirror 4u/7u) gave 0.238 mV over the same 30 seeds, so the input pair and sinks need more area or the sinks less gm.
 
 ## Input filter pole
 
