@@ -50,25 +50,32 @@ def main():
     if not deck.is_file():
         sys.exit(f"no deck {deck}")
     name = "_".join(part for part in (deck.stem, args.corner, f"s{args.seed}" if args.seed else "", args.tag) if part)
-    folder = ROOT / "build" / "blocks" / name
+    folder = prepare(ROOT / "build" / "blocks" / name, deck, corner_lines(corner, args.seed))
+    log, failed = simulate(folder, deck.name, args.timeout)
+    print(log)
+    sys.exit(1 if failed else 0)
+
+
+def prepare(folder, deck, lines):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-
     pdk = Path(os.environ["PDK_ROOT"], "ihp-sg13g2")
     init = (pdk / "libs.tech/ngspice/.spiceinit").read_text()
     init += f"\nset num_threads=1\nset ng_nomodcheck\nsetcs sourcepath = ( $sourcepath {ROOT} )\n"
     (folder / ".spiceinit").write_text(init)
-    (folder / "corner.inc").write_text("\n".join(corner_lines(corner, args.seed)) + "\n")
+    (folder / "corner.inc").write_text("\n".join(lines) + "\n")
     shutil.copy(deck, folder / deck.name)
+    return folder
 
+
+def simulate(folder, deck_name, timeout):
     environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=args.timeout)
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=timeout)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    print(log)
     failed = result.returncode != 0 or any(word in log for word in ("Error", "error:", "Timestep too small", "aborted"))
-    sys.exit(1 if failed else 0)
+    return log, failed
 
 
 if __name__ == "__main__":

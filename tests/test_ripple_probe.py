@@ -1,0 +1,90 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+import ripple_probe  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+CORE = """.subckt ptat_core VDD VSS VA
+xm1a N1 PGATE VDD VDD sg13_hv_pmos w=20u l=4u
+xq1_1 VA VA VSS VSS npn13G2 Nx=1
+xq1_2 VA VA VSS VSS npn13G2 Nx=1
+.ends ptat_core
+"""
+
+
+def test_probe_directions_and_shared_probe():
+    probes = [("m1a", r"xm1a", (0,), "out"), ("q1", r"xq1_\d+", (0, 1), "in")]
+    text = ripple_probe.insert_probes(CORE, "ptat_core", probes)
+    lines = text.splitlines()
+    assert "xm1a N1_m1a PGATE VDD VDD sg13_hv_pmos w=20u l=4u" in lines
+    assert "xq1_2 VA_q1 VA_q1 VSS VSS npn13G2 Nx=1" in lines
+    # current out of the pmos drain and into the npn collector both read positive
+    assert "vprobe_m1a N1_m1a N1 0" in lines
+    assert "vprobe_q1 VA VA_q1 0" in lines
+    assert sum(line.startswith("vprobe_q1") for line in lines) == 1
+    assert lines.index("vprobe_q1 VA VA_q1 0") < lines.index(".ends ptat_core")
+
+
+def test_probe_without_instance_raises():
+    with pytest.raises(ripple_probe.ProbeError):
+        ripple_probe.insert_probes(CORE, "ptat_core", [("m9a", r"xm9a", (0,), "out")])
+
+
+def test_probe_in_another_subcircuit_raises():
+    with pytest.raises(ripple_probe.ProbeError):
+        ripple_probe.insert_probes(CORE, "loop_ota", [("m1a", r"xm1a", (0,), "out")])
+
+
+def test_probe_on_two_nodes_raises():
+    with pytest.raises(ripple_probe.ProbeError):
+        ripple_probe.insert_probes(CORE, "ptat_core", [("m1a", r"xm1a", (0, 1), "out")])
+
+
+def test_known_shift_ripple_and_relative_current():
+    columns = ripple_probe.read_table(CASES / "ripple_probe_small.txt")
+    figures = ripple_probe.analyse(columns, voltages=[("a - b", "a", "b"), ("b - a", "b", "a")],
+                                   currents=[("i", "i")])
+    up, down = figures["voltages"]
+    assert up["quiet"] == pytest.approx(0.5)
+    assert up["shift"] == pytest.approx(0.5, rel=1e-9)
+    assert down["shift"] == pytest.approx(-0.5, rel=1e-9)
+    assert up["ripple"] == pytest.approx(0.2, rel=1e-9)
+    current = figures["currents"][0]
+    assert current["shift"] == pytest.approx(-0.02e-6, rel=1e-6)
+    assert current["relative"] == pytest.approx(-0.01, rel=1e-6)
+
+
+def test_saturation_margin_takes_the_smaller_swing_either_sign():
+    figures = {"voltages": [
+        {"label": "xm1a vds", "low": -0.52, "high": -0.49},
+        {"label": "xm2a vds", "low": 0.49, "high": 0.52}]}
+    margins = ripple_probe.saturation_margins(figures, {"xm1a": 0.29, "xm2a": -0.29})
+    assert margins["xm1a"] == pytest.approx(0.20)
+    assert margins["xm2a"] == pytest.approx(0.20)
+
+
+def test_saturation_margin_without_vds_raises():
+    with pytest.raises(ripple_probe.ProbeError):
+        ripple_probe.saturation_margins({"voltages": []}, {"xm1a": 0.29})
+
+
+def test_vdsat_read_from_the_log():
+    log = "@n.xdut.xcore.xm3a.nsg13_hv_pmos[vdss] = 2.861751e-01\n"
+    assert ripple_probe.read_vdsat(log) == {"xm3a": pytest.approx(0.2861751)}
+
+
+def test_garbled_and_missing_tables_raise():
+    with pytest.raises(ripple_probe.ProbeError):
+        ripple_probe.read_table(CASES / "ripple_probe_garbled.txt")
+    with pytest.raises(ripple_probe.ProbeError):
+        ripple_probe.read_table(CASES / "no_such_probe.txt")
+
+
+def test_missing_column_raises():
+    columns = ripple_probe.read_table(CASES / "ripple_probe_small.txt")
+    with pytest.raises(ripple_probe.ProbeError):
+        ripple_probe.analyse(columns, voltages=[("c", "c", None)], currents=[])
