@@ -3,11 +3,13 @@ ripple: both sensors under 100 mv of supply ripple at fripple
 .include ip/caution_therm_plain.sp
 .include benches/params.sp
 
-* averaging window: at least 1 us, two halves of whole periods
+* averaging window: an even number of periods and at least 1 us, so each half holds whole periods
+* at every frequency (1 us alone splits 2.5 periods a half at 5 mhz); the rounding margin keeps
+* 1 us exactly at 10 mhz and above where f * 1 us is even
 * settle: 6 / (2 pi ugf) of the slow corner is 3.1 us, with 304 khz from loop_stability,
 * rounded up to whole steps of the grid below
 * baseline: as long as the window
-.param t_window={max(1u, 2 / fripple)}
+.param t_window={2 / fripple * max(1, floor(fripple * 1u / 2 + 0.999))}
 .param t_quiet={t_window}
 .param t_settle=3.6u
 .csparam t_quiet={t_quiet}
