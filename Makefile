@@ -4,7 +4,7 @@ CONFIG := signoff/caution_therm.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all test typical gmid sizing netlists bench blocks signoff clean
+.PHONY: all test typical gmid sizing netlists bench blocks ripple-sweep signoff clean
 
 all: netlists test
 
@@ -44,6 +44,13 @@ blocks:
 	$(PYTHON) benches/blocks/run.py benches/blocks/out_buffer_dc.sp --corner $(CORNER)
 	$(PYTHON) benches/blocks/run.py benches/blocks/out_buffer_stability.sp --corner $(CORNER)
 	$(PYTHON) benches/blocks/run.py benches/blocks/trim_mux_dc.sp --corner $(CORNER)
+
+# ripple bench over frequency, outside ci; a 1 ghz point takes 20 to 50 core-minutes
+VDD ?= 3.0
+LOW ?= 1e6
+HIGH ?= 1e9
+ripple-sweep: netlists
+	$(PYTHON) scripts/ripple_sweep.py --corner $(CORNER) --vdd $(VDD) --low $(LOW) --high $(HIGH)
 
 signoff: netlists
 	$(SIGNOFF) run $(CONFIG)
