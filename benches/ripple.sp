@@ -8,9 +8,10 @@ ripple: both sensors under 100 mv of supply ripple at fripple
 * 1 us exactly at 10 mhz and above where f * 1 us is even
 * settle: 6 / (2 pi ugf) of the slow corner is 3.1 us, with 304 khz from loop_stability,
 * rounded up to whole steps of the grid below
-* baseline: as long as the window
+* baseline: ten periods, at least 0.1 us and at most the window, because the sensor sits at its
+* operating point until the ripple starts and each step of it costs as much as a step with ripple
 .param t_window={2 / fripple * max(1, floor(fripple * 1u / 2 + 0.999))}
-.param t_quiet={t_window}
+.param t_quiet={min(t_window, max(0.1u, 10 / fripple))}
 .param t_settle=3.6u
 .csparam t_quiet={t_quiet}
 .csparam t_settle={t_settle}
