@@ -4,7 +4,7 @@ CONFIG := signoff/caution_therm.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all test typical gmid sizing netlists bench blocks ripple-sweep signoff clean
+.PHONY: all test typical gmid sizing netlists bench blocks ripple-sweep contributors signoff clean
 
 all: netlists test
 
@@ -51,6 +51,10 @@ LOW ?= 1e6
 HIGH ?= 1e9
 ripple-sweep: netlists
 	$(PYTHON) scripts/ripple_sweep.py --corner $(CORNER) --vdd $(VDD) --low $(LOW) --high $(HIGH)
+
+# slope error at 125 c by mismatch group, 30 seeds at tt and fast, about 840 runs
+contributors: netlists
+	$(PYTHON) benches/blocks/error_contributors.py --corners tt fast --samples 30
 
 signoff: netlists
 	$(SIGNOFF) run $(CONFIG)
