@@ -163,3 +163,31 @@ def test_transient_ops_numbers_the_fallbacks():
 def test_transient_ops_needs_an_analysis():
     with pytest.raises(contributors.ContributorError):
         contributors.transient_ops("vptat_27 = 1.2\n")
+
+
+def write_run(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def test_read_run_checks_points_and_agreement(tmp_path, monkeypatch):
+    monkeypatch.setattr(contributors, "BUILD", tmp_path)
+    good = ("start_steps = 2\nvptat_27 = 1.18\nvptat_125 = 1.57\npoints_high = 17\n"
+            "vptat_27_low = 1.18005\nvptat_m40 = 0.92\npoints_low = 13\n")
+    write_run(tmp_path / "tt" / "all_on" / "s1", good)
+    figures, fallback = contributors.read_run("tt", "all_on", 1)
+    assert figures["vptat_125"] == pytest.approx(1.57) and not fallback
+    write_run(tmp_path / "tt" / "all_on" / "s2", good.replace("points_low = 13", "points_low = 12"))
+    with pytest.raises(contributors.ContributorError):
+        contributors.read_run("tt", "all_on", 2)
+    write_run(tmp_path / "tt" / "all_on" / "s3", good.replace("vptat_27_low = 1.18005", "vptat_27_low = 1.2129"))
+    with pytest.raises(contributors.ContributorError):
+        contributors.read_run("tt", "all_on", 3)
+    with pytest.raises(contributors.ContributorError):
+        contributors.read_run("tt", "all_on", 4)
+
+
+def test_control_indices_follow_the_start():
+    text = contributors.control(2)
+    assert "dc temp 13 125 7" in text and "dc temp 40.4 -40 -6.7" in text
+    assert "v(vptat)[2]" in text and "v(vptat)[16]" in text and "v(vptat)[12]" in text
