@@ -4,4 +4,4 @@
 
 **Cause:** not found. At 27 C both runs agree within 15 uV, and the sweeps that followed are DC solutions, so the sensor appears to have a second DC state at this seed that meets the normal one near 27 C and departs from it towards both ends of the range. The function bench's own sweep starts cold at -40 C and reads 1.188155 V at 27 C and code 25, which matches the normal state.
 
-**Fix:** both sweeps of the deck start one step away from 27 C (20 C upward, 33.7 C downward) and the script refuses a run whose two 27 C readings differ by more than 0.2 mV. A run that stays in the second state through both sweeps would still pass that check, and the sample-by-sample sum of the groups against the all-on run is printed to catch it. Seed 17 then converges without the fallback and reads 1.519900 V at 125 C. The second state itself is not diagnosed. A DC sweep of seed 17 from a transient start, with the node voltages of both states at 125 C, is the next step.
+**Fix:** a run is accepted only when neither sweep fell back and both read the same VPTAT at 27 C within 0.2 mV. Both sweeps start at 27 C, and a run that fails is repeated with the starts one, two and three steps further out. Seed 17 started at 20 C converges without the fallback and reads 1.519900 V at 125 C, in line with the sum of its groups. Starting every run at 20 C and 33.7 C instead was tried at tt and was worse, because 23 of 540 runs then read two values at 27 C up to 60 mV apart, and 16 runs fell back, while the starts at 27 C fell back once in 960 runs. The second state itself is not diagnosed. The node voltages of both states of seed 17 at 125 C are the next step, and a start-up or function bench whose operating point falls back can meet the same state.
