@@ -33,7 +33,7 @@ Parts of two groups, run the same way at fast and kept out of the sum:
 | loop amplifier mirror devices | XML* | 0.287 |
 | loop amplifier load cascodes | XMPC* | 0.146 |
 
-The output units carry all of their group, and the IBIAS and bias units add nothing. The load cascodes matter because the mirror's diode is taken at the cascode drain (X1), so a cascode's threshold moves its unit's drain-source voltage.
+The output units carry all of their group, so the IBIAS and bias units add nothing. The load cascodes matter because the mirror's diode is taken at the cascode drain (X1), so a cascode's threshold moves its unit's drain-source voltage.
 
 The core cascodes, the npn13G2 array, R1, R2 and the trim string, the start-up cell and the remaining devices (filters, trim switches, bench loads) each give under 0.01 C. The npn13G2 area spread (10 % a device) and the resistor mismatch are ratio errors constant in temperature, which the slope trim removes exactly. What survives the trim is every error that acts as a voltage offset on delta-VBE or on VPTAT.
 
