@@ -4,7 +4,7 @@ CONFIG := signoff/caution_therm.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all test typical gmid sizing netlists bench blocks ripple-sweep contributors signoff clean
+.PHONY: all test typical gmid sizing netlists bench blocks ripple-sweep contributors crossings signoff clean
 
 all: netlists test
 
@@ -55,6 +55,11 @@ ripple-sweep: netlists
 # slope error at 125 c by mismatch group, 30 seeds at tt and fast, about 840 runs
 contributors: netlists
 	$(PYTHON) benches/blocks/error_contributors.py --corners tt fast --samples 30
+
+# every block at the corner crossings, outside ci
+CORES ?=
+crossings: netlists
+	$(PYTHON) benches/blocks/crossings.py $(if $(CORES),--cores $(CORES))
 
 signoff: netlists
 	$(SIGNOFF) run $(CONFIG)
