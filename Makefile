@@ -4,7 +4,7 @@ CONFIG := signoff/caution_therm.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all test typical gmid sizing netlists bench blocks ripple-sweep contributors crossings signoff clean
+.PHONY: all test typical gmid sizing netlists bench blocks ripple-sweep contributors crossings noise-contributors signoff clean
 
 all: netlists test
 
@@ -60,6 +60,10 @@ contributors: netlists
 CORES ?=
 crossings: netlists
 	$(PYTHON) benches/blocks/crossings.py $(if $(CORES),--cores $(CORES))
+
+# output noise by device at tt and fast, outside ci
+noise-contributors:
+	$(PYTHON) benches/blocks/noise_contributors.py $(if $(CORES),--cores $(CORES))
 
 signoff: netlists
 	$(SIGNOFF) run $(CONFIG)
