@@ -114,7 +114,7 @@ def limit_text(kind, bound):
     if kind == "min":
         return f">= {bound:g}"
     if kind == "abs":
-        return f"|x| <= {bound:g}"
+        return f"magnitude <= {bound:g}"
     if kind == "range":
         return f"{bound[0]:g} to {bound[1]:g}"
     return ""
