@@ -33,7 +33,9 @@ set complete = 1
 * steps are held to 50 ns, because at 100 ns the npn13G2 stopped both runs with timestep too small near zero current
 
 * power-up ramp, en follows the supply
-tran 20n 60u 0 50n
+* 20 ns steps through the ramp: at -40 c with ff devices or 3.6 v the npn13G2 near zero current
+* stopped 50 ns steps with timestep too small
+tran 20n 60u 0 20n
 let ramp_end = time[length(time) - 1]
 if ramp_end lt 59.99u
   set complete = 0
