@@ -30,7 +30,7 @@ optran 1 1 1 0 10u 0
 save v(vptat) i(vsup) i(vibias) v(xdut.pcas)
 set complete = 1
 
-* steps are held to 50 ns, because at 100 ns the npn13G2 stopped both runs with timestep too small near zero current
+* the en case holds its steps to 50 ns, because at 100 ns the npn13G2 stopped it with timestep too small near zero current
 
 * power-up ramp, en follows the supply
 * 20 ns steps through the ramp: at -40 c with ff devices or 3.6 v the npn13G2 near zero current
