@@ -88,3 +88,39 @@ def test_missing_column_raises():
     columns = ripple_probe.read_table(CASES / "ripple_probe_small.txt")
     with pytest.raises(ripple_probe.ProbeError):
         ripple_probe.analyse(columns, voltages=[("c", "c", None)], currents=[])
+
+
+def split_figures(**changes):
+    volts = {"vptat": (1.2, 0.0044), "vtap": (1.19, 0.004), "iout": (1.3, -0.003), "r2b": (1.1, -0.001),
+             "vptat - vtap (buffer)": (0.01, 0.0008)}
+    volts.update(changes)
+    return {"voltages": [{"label": label, "quiet": quiet, "shift": shift} for label, (quiet, shift) in volts.items()],
+            "currents": [{"label": "xm3a", "relative": -0.001}, {"label": "xm4a", "relative": -0.003}]}
+
+
+def test_path_split_known_answer():
+    split = ripple_probe.paths(split_figures(), 0.004)
+    assert split["core"] == pytest.approx(-0.6)
+    assert split["tap"] == pytest.approx(1.5)
+    assert split["buffer"] == pytest.approx(0.2)
+    assert split["total"] == pytest.approx(1.1)
+    assert split["rest"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_path_split_follows_the_sign_of_the_tap():
+    split = ripple_probe.paths(split_figures(vtap=(1.19, -0.008)), 0.004)
+    assert split["tap"] == pytest.approx(-1.5)
+
+
+def test_path_split_without_a_string_end_raises():
+    figures = split_figures()
+    figures["voltages"] = [row for row in figures["voltages"] if row["label"] != "r2b"]
+    with pytest.raises(ripple_probe.ProbeError):
+        ripple_probe.paths(figures, 0.004)
+
+
+def test_path_split_without_an_output_mirror_current_raises():
+    figures = split_figures()
+    figures["currents"] = figures["currents"][:1]
+    with pytest.raises(ripple_probe.ProbeError):
+        ripple_probe.paths(figures, 0.004)

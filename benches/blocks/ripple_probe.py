@@ -25,6 +25,9 @@ OTA_PROBES = [("m1", r"XM1", (0,), "out"), ("m2", r"XM2", (0,), "out"), ("mt1", 
 PROBES = {"ptat_core": CORE_PROBES, "loop_ota": OTA_PROBES}
 CELLS = ("ptat_core", "loop_ota", "startup", "trim_mux", "out_buffer")
 
+# the two mirror units that feed IOUT
+OUTPUT_MIRROR = ("xm3a", "xm4a")
+
 CORE = "xdut.xcore."
 TOP = "xdut."
 
@@ -230,6 +233,26 @@ def read_vdsat(log):
     return found
 
 
+def paths(figures, snom):
+    """Filtered shift split into the core, tap and buffer paths, in C."""
+    volts = {row["label"]: row for row in figures["voltages"]}
+    amps = {row["label"]: row for row in figures["currents"]}
+    needed = [label for label in ("vptat", "vtap", "iout", "r2b", "vptat - vtap (buffer)") if label not in volts]
+    needed += [label for label in OUTPUT_MIRROR if label not in amps]
+    if needed:
+        raise ProbeError(f"no figures for {', '.join(needed)}")
+    relative = sum(amps[label]["relative"] for label in OUTPUT_MIRROR) / len(OUTPUT_MIRROR)
+    ends = (volts["iout"]["shift"] + volts["r2b"]["shift"]) / 2
+    split = {
+        "core": relative * volts["vptat"]["quiet"] / snom,
+        "tap": (volts["vtap"]["shift"] - ends) / snom,
+        "buffer": volts["vptat - vtap (buffer)"]["shift"] / snom,
+        "total": volts["vptat"]["shift"] / snom,
+    }
+    split["rest"] = split["total"] - split["core"] - split["tap"] - split["buffer"]
+    return split
+
+
 def report(figures, margins, snom, title):
     lines = [f"### {title}", "",
              "| Quantity | Quiet | Mean shift | Ripple (pk) |", "| --- | --- | --- | --- |"]
@@ -244,6 +267,9 @@ def report(figures, margins, snom, title):
     lines += [f"| {device} | {margin * 1e3:.0f} mV |" for device, margin in sorted(margins.items())]
     vptat = next(row for row in figures["voltages"] if row["label"] == "vptat")
     lines += ["", f"Filtered sensor shift: {vptat['shift'] / snom:+.4f} C"]
+    split = paths(figures, snom)
+    lines += ["", "| Path | Shift (C) |", "| --- | --- |"]
+    lines += [f"| {name} | {split[name]:+.4f} |" for name in ("core", "tap", "buffer", "rest")]
     return "\n".join(lines) + "\n"
 
 
