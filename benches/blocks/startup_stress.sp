@@ -240,5 +240,13 @@ end
 if trim4_inv_n_vgs gt 3.3
   echo over_3v3_gate_source: trim4_inv_n
 end
+
+* select line levels with en low, on the supply ramp and at the end
+foreach line sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4
+  meas tran enlow_max_$line max v(xdut.xtrim.$line) from=61u to=559u
+  meas tran ramp_max_$line max v(xdut.xtrim.$line) from=0 to=9u
+  meas tran end_$line find v(xdut.xtrim.$line) at=639u
+end
+meas tran vdd_end find v(vdd) at=639u
 .endc
 .end
