@@ -126,3 +126,77 @@ At 1 GHz the committed design gave 0.131 C (attempt 1), so the change helps litt
 ### Proposed change
 
 1 pF of cap_cmim (26 x 26 um) from IOUT to VSS and another from R2B to VSS, best placed in trim_mux at the ends of the string, and 1 pF of cap_cmim (26 x 26 um) from TAIL to VSS in loop_ota. With the string and R2 the string capacitors give a time constant near 0.1 us, which the start-up bench has not yet seen. None of this was run through the whole sign-off, and the change is not yet in ip/.
+
+## Attempt 4: string ends, tail and select rail
+
+The candidates were built as copies of ip/trim_mux.sp and ip/loop_ota.sp under build/trials/att4/, with ip/ left as committed:
+
+| Candidate | trim_mux | loop_ota |
+| --- | --- | --- |
+| A | 1 pF cap_cmim (26 x 26 um) from IOUT and from R2B to VSS, at the two ends of the string | 1 pF cap_cmim (26 x 26 um) from TAIL to VSS |
+| B | as A, and the select drivers' PMOS pull-ups (xinvp, xinve, xbufp, xbufe sources and n-wells) on a local rail VSEL, fed from VDD through rhigh w=0.5u l=40u (130 kohm at typ) with 1 pF cap_cmim from VSEL to VSS | as A |
+| B2 | the select rail of B without the string capacitors | as A |
+| C | per-line RC on the ten select lines | as A |
+
+C was to be built only if B left the tap path above 0.05 C at 1 GHz. B leaves it at 0.0001 C, so C was not built. B2 was added when the string capacitors turned out to cost start-up settling (below).
+
+### Probe runs
+
+Command: `python3 benches/blocks/ripple_probe.py --corner C --set vdd=V --fripple F --cell trim_mux=build/trials/att4/trim_mux_b.sp --cell loop_ota=build/trials/att4/loop_ota_tail.sp` (trim_mux_vsel.sp for B2), schematic. The probe now prints the split into the core, tap and buffer paths as defined under Trials above. The rows of A are its earlier runs read again with `--data`.
+
+| Candidate | Corner, supply, frequency | Filtered shift (C) | Core path (C) | Tap path (C) | Buffer path (C) | Q1 vbe ripple | TAIL ripple | IOUT ripple | VTAP ripple |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | fast, 3.0 V, 100 MHz | +0.029 | -0.040 | +0.070 | -0.000 | 0.75 mV | 0.98 mV | 3.79 mV | 1.85 mV |
+| A | tt, 3.0 V, 100 MHz | -0.012 | -0.034 | +0.024 | -0.001 | 0.72 mV | 0.91 mV | 3.33 mV | 2.27 mV |
+| A | tt, 3.0 V, 1 GHz | +0.121 | -0.030 | +0.152 | -0.000 | 0.65 mV | 0.89 mV | 1.08 mV | 1.00 mV |
+| B | fast, 3.0 V, 100 MHz | -0.040 | -0.040 | -0.000 | -0.001 | 0.75 mV | 0.98 mV | 0.85 mV | 0.14 mV |
+| B | fast, 3.0 V, 1 GHz | -0.044 | -0.044 | -0.000 | -0.001 | 0.71 mV | 0.97 mV | 0.75 mV | 0.14 mV |
+| B | tt, 3.0 V, 1 GHz | -0.031 | -0.030 | -0.000 | -0.001 | 0.65 mV | 0.89 mV | 0.66 mV | 0.11 mV |
+| B | slow, 3.0 V, 1 GHz | -0.035 | -0.035 | -0.000 | -0.000 | 0.60 mV | 0.84 mV | 0.59 mV | 0.09 mV |
+| B | fast, 3.5 V, 1 GHz | -0.043 | -0.042 | -0.000 | -0.000 | 0.68 mV | 0.94 mV | 0.71 mV | 0.13 mV |
+| B2 | fast, 3.0 V, 100 MHz | -0.042 | -0.040 | -0.002 | -0.001 | 0.75 mV | 0.98 mV | 5.86 mV | 0.36 mV |
+| B2 | fast, 3.0 V, 1 GHz | -0.045 | -0.044 | -0.001 | -0.001 | 0.71 mV | 0.97 mV | 14.14 mV | 0.12 mV |
+| B2 | tt, 3.0 V, 1 GHz | -0.032 | -0.030 | -0.000 | -0.001 | 0.65 mV | 0.89 mV | 13.25 mV | 0.09 mV |
+
+With the select rail the tap path is gone at every point run. The select gates also coupled ripple into the string itself: with the rail alone IOUT carries 5.9 mV at fast and 100 MHz against 36.5 mV for the committed design, and 0.85 mV with the string capacitors as well. What remains is the core path alone, -0.030 to -0.044 C, a single term with no balancing partner. Its largest device term is Q1's base-emitter shift (-6.7 to -7.6 uV), driven by 0.84 to 0.98 mV on TAIL through the input pair's gate capacitance and RFI. A at fast and 1 GHz and B2 at slow and at 3.5 V were not run.
+
+The core path follows TAIL's ripple almost in proportion: 1 pF on TAIL took TAIL from 2.2 to 0.98 mV and the core path from -0.096 to -0.040 C at fast and 100 MHz. From these two points TAIL already carries about 0.8 pF of its own, so halving the core path again (to about -0.02 C) would need about 2.8 pF on TAIL in place of 1 pF, a cap_cmim near 43 x 43 um. That is an estimate from two runs, not a run, and the loop's phase margin and the start-up settling below would have to be checked again. With the row at 0.25 C it is not needed.
+
+### Sign-off benches
+
+Each was run in a copy of the project under build/trials/ with the candidate netlists in its ip/, schematic. The committed figures are the project's recorded results (README.md), except start-up, which was run with the same command in a copy with ip/ as committed.
+
+| Command | Figure | B | B2 | Committed |
+| --- | --- | --- | --- | --- |
+| `signoff sim signoff/caution_therm.toml ripple --corner fast --samples 0 --at vdd=3.0 --at fripple=1e8` | shift_c | 0.0403 C (halves -0.0403, -0.0404) | 0.0422 C (halves -0.0422, -0.0422) | 0.379 C |
+| same | shift_plain_c | 0.0733 C | 0.0741 C | 0.0129 C |
+| `signoff sim signoff/caution_therm.toml ripple --corner fast --samples 0 --at vdd=3.0 --at fripple=1e9` | shift_c | 0.0400 C (halves -0.0400, -0.0401) | not run | 0.337 C |
+| same | shift_plain_c | 0.1000 C | not run | 3.62 C |
+| `signoff sim signoff/caution_therm.toml function --corner tt --samples 0` | error_c, trim_code | 0.766 C, 16 | 0.766 C, 16 | 0.766 C, 16 |
+| `signoff sim signoff/caution_therm.toml loop_stability --corner tt` | pm_deg | 59.77 deg | 59.76 deg | 60.25 deg |
+| `signoff sim signoff/caution_therm.toml startup --corner slow` | settle_error_pct | none, the ramp case stopped | none, the ramp case stopped | 0.443 % |
+
+The sign-off ripple bench agrees with the probe at fast and 100 MHz (0.0403 C for B and 0.0422 C for B2 in both) and reads 0.0400 C for B against the probe's 0.0443 C at 1 GHz. The plain sensor, which shares trim_mux and loop_ota, moved from 0.013 to 0.073 C (B) and 0.074 C (B2) at 100 MHz. It has no limit.
+
+### Start-up at slow
+
+Every copy with any of the changes stops in the startup bench's ramp case with "Timestep too small" at 2.51 to 2.57 us on xq1_1, the npn13G2 stop that the enable case already avoids with a slower ramp. The stop is numerical. The same bench with the ramp case's largest step cut from 50 to 25 ns (a trial copy of benches/startup.sp) runs through, with settle_ramp_pct 0.056 % for B and 0.041 % for B2 and idd_ua 38.789 uA for both, against 0.028 % and 38.789 uA for the committed design. In that copy B2 gave settle_error_pct 0.503 %, which meets the row. The enable case is a real loss. Its error 10 us after the EN edge, from the same command in copies with one part at a time, is:
+
+| Copy | settle_enable_pct |
+| --- | --- |
+| committed | 0.443 % |
+| select rail only | 0.443 % |
+| TAIL capacitor only | 0.50 % |
+| string capacitors only | 0.64 % |
+| B2 (select rail and TAIL capacitor) | 0.503 % |
+| B (all three) | 1.03 % |
+
+The limit is 1 %, so B misses the startup row at slow while B2 keeps most of the committed margin. The string capacitors make most of the loss, and they are not needed once the select rail is in.
+
+### EN low and power-up
+
+The select lines were checked with benches/blocks/startup_stress.sp, which now also measures each select line with EN low, on the supply ramp and at the end (`python3 benches/blocks/run.py benches/blocks/startup_stress.sp --corner fast`, 3.6 V, 125 C, schematic, in this clone and in the copy with B2). With B2 every select line stays below 0.5 uV while EN is low, and the lines that are low in use stay below 0.12 V on the ramp, the same as the committed design. The lines end at the same levels, 0.15 mV below VDD for those that are high, which is the rail's drop at 125 C. The highest gate-source voltage of the pass switches against R2B falls from 3.43 to 3.19 V, because the select lines now lag the supply ramp through the rail's RC. B has the same rail and gave the same levels, with 3.23 V for the pass switches, in a trial copy of the deck.
+
+### Choice
+
+B2 is the recommended change: the select rail in trim_mux and 1 pF on TAIL in loop_ota, without the string capacitors. The startup bench's ramp case needs its largest step cut to 25 ns before the row can be measured with any of these changes. None of this has been through the whole sign-off run, and the change is not yet in ip/.
