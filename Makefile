@@ -24,7 +24,12 @@ build/gmid/done: sizing/gmid_sweep.py
 	$(PYTHON) sizing/gmid_sweep.py --corners ss --temps -40
 	touch $@
 
-sizing: gmid
+# node ripple of both sensors for the rectification model
+RIPPLE_AC := build/blocks/ripple_ac_tt/ripple_ac.txt
+$(RIPPLE_AC): benches/blocks/ripple_ac.sp $(wildcard ip/*.sp)
+	$(PYTHON) benches/blocks/run.py benches/blocks/ripple_ac.sp --corner tt --set vdd=3.0 > /dev/null
+
+sizing: gmid $(RIPPLE_AC)
 	$(PYTHON) sizing/filters.py
 	$(PYTHON) sizing/out_buffer_sizing.py
 	$(PYTHON) sizing/trim_mux_sizing.py

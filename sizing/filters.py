@@ -1,138 +1,430 @@
 #!/usr/bin/env python3
-"""Filter sizes from the rectification model at 1 MHz to 1 GHz of 100 mV supply ripple.
+"""Filter sizes from the rectification model, with the node ripple measured by benches/blocks/ripple_ac.sp.
 
-A node fed through R, with parasitic Cp to a quiet rail and Cgs to the rippling one, sees
+A node fed through R, with parasitic Cp to the rippling rail and Cgs to the quiet one, sees
 |v_node|^2 = (Cp R w)^2 v^2 / ((1 + gm R)^2 + ((Cgs + Cp) R w)^2), after Susceptibility to RFI of
 Monolithic GaN Current Sources, section III. A square-law device turns that into a mean current
 shift of |v|^2 / (2 Vov^2), an exponential one into a mean voltage shift of |v|^2 / (4 n VT).
 """
+import argparse
+import cmath
 import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from ripple_post import read_snom, spice_number  # noqa: E402
 
 RIPPLE_V = 0.1
+RIPPLE_LIMIT_C = 0.25
 FREQUENCIES = [1e6, 1e7, 1e8, 1e9]
-BOLTZMANN_VT = 0.025865
-NF = 1.018
-CORE_CURRENT = 5e-6
-SLOPE_V_PER_K = 3.93e-3
-GAIN = 22.0
+REPORTED = [1e8, 1e9]
+THERMAL_VOLTAGE = 0.025865
+SWITCHES = 5
 CMIM_F_PER_UM2 = 1.5e-15
+SHEET_OHM = {"rppd": 260.0, "rhigh": 1360.0}
 
-# budget at vptat in c, by term
-BUDGET_C = {"junction": 0.08, "input_pair": 0.08, "mirror_gate": 0.05}
+# the ac deck runs at tt and 27 c, where THERMAL_VOLTAGE holds
+AC_DECK = ROOT / "benches" / "blocks" / "ripple_ac.sp"
+AC_FOLDER = ROOT / "build" / "blocks" / "ripple_ac_tt"
+AC_COMMAND = "python3 benches/blocks/run.py benches/blocks/ripple_ac.sp --corner tt --set vdd=3.0"
 
-# values placed in ip/ptat_core.sp, with the reason where it is not the model's least value
-PLACED = {
-    "CQ": (486e-15, "18 x 18 um cap_cmim, margin over the model for the slow corner and the extracted drain"),
-    "CFI": (216e-15, "12 x 12 um cap_cmim, as much as the loop allows: the RFI/CFI pole stays near eight times its crossover"),
-    "CF": (2.4e-12, "40 x 40 um cap_cmim, set by the loop's dominant pole for its phase margin, not by ripple"),
+# filter capacitors in ip/ptat_core.sp, each with its probe in the ac deck
+FILTERS = {"CQ": ("cqa", "cqb"), "CFI": ("cfia", "cfib"), "CF": ("cf",)}
+BRANCH_INSTANCES = {"cqa": "xcqa", "cqb": "xcqb", "cfia": "xcfia", "cfib": "xcfib", "cf": "xcf"}
+BRANCH_NODES = {"cqa": ("va", None), "cqb": ("vb", None), "cfia": ("inn", "tail"), "cfib": ("inp", "tail"),
+                "cf": ("pgate", "vdd")}
+RESISTORS = {"RFI": "xrfia", "RF": "xrf"}
+
+NODES = ["vdd", "va", "vb", "qb", "tail", "inp", "inn", "pgate", "pcas", "iout", "r2b", "vtap", "vptat"]
+NODES += [f"sw{index}_{end}" for index in range(1, SWITCHES + 1) for end in ("gate", "near", "far")]
+OPERATING = ["vptat", "dvbe", "q1_gm", "q1_ic", "mirror_ids", "mirror_gm", "pair_ids", "pair_gm", "pair_cgg"]
+OPERATING += [f"sw{index}_vgt" for index in range(1, SWITCHES + 1)]
+
+# the mirror units share gate and source, so only their mismatch turns the common rectified
+# current into a branch ratio error; 2 % of it is assumed, since the ac run cannot see it
+MIRROR_MISMATCH = 0.02
+
+# core paths get half the row, the rest is left to the tap path and the corners
+CORE_BUDGET_C = 0.5 * RIPPLE_LIMIT_C
+
+# the loop's crossover (doc/loop_ota.md, slow corner) and the least ratio kept to the input filter pole
+LOOP_CROSSOVER_HZ = 335e3
+INPUT_POLE_RATIO = 10.0
+
+# transistor shifts recorded from the ripple bench at tt and 3.0 V, schematic, 2026-12-25
+# signoff sim signoff/caution_therm.toml ripple --corner tt --at fripple=F --at vdd=3.0
+# the plain sensor's sign is that of its two half-window figures
+RECORDED_C = {
+    1e8: {"filtered": +0.070756, "plain": -0.54498},
+    1e9: {"filtered": None, "plain": None},
 }
 
-# filter resistors placed in ip/ptat_core.sp
-RFI_OHM = 2.6e3
-RF_OHM = 180e3
+# loop phase margin at tt by CF, recorded (doc/failures/loop_phase_margin.md, doc/loop_ota.md)
+RECORDED_PHASE_MARGIN = {"20u x 20u": 48.7, "40u x 40u": 60.25}
+PHASE_MARGIN_MIN_DEG = 50.0
 
-# estimated parasitics
-CASCODE_DRAIN_TO_WELL = 2.0e-15
-VA_NODE_OWN = 7e-15
-MIRROR_GATE_WIRE_TO_VSS = 40e-15
-MIRROR_GATE_TO_VDD = 9 * 0.23e-12 + 0.2e-12
-MIRROR_OVERDRIVE = 0.25
-MIRROR_MISMATCH = 0.02
-INPUT_PAIR_N = 1.3
-INPUT_PAIR_CGS = 1.0e-12
-INPUT_SOURCE_RESISTANCE = 5.2e3
 
+class AcError(Exception):
+    pass
+
+
+# reading the ac deck's output
+
+def read_columns(path):
+    path = Path(path)
+    if not path.is_file():
+        raise AcError(f"{path}: missing, run {AC_COMMAND}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise AcError(f"{path}: no data rows")
+    header, rows = lines[0], lines[1:]
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise AcError(f"{path}:{number}: {len(row)} columns, header has {len(header)}")
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise AcError(f"{path}:{number}: unreadable number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise AcError(f"{path}:{number}: value not finite")
+    return header, [[float(word) for word in row] for row in rows]
+
+
+def read_phasors(path, prefix):
+    """Complex node ripple a frequency, keyed by node name without the prefix."""
+    header, rows = read_columns(path)
+    if header[0] != "frequency" or len(header) % 2 == 0:
+        raise AcError(f"{path}: header is not frequency and real, imaginary pairs")
+    frequencies = [row[0] for row in rows]
+    if len(frequencies) != len(FREQUENCIES) or any(
+            not math.isclose(got, want, rel_tol=1e-6) for got, want in zip(frequencies, FREQUENCIES)):
+        raise AcError(f"{path}: frequencies {frequencies}, expected {FREQUENCIES}")
+    phasors = {}
+    for column in range(1, len(header), 2):
+        name = header[column]
+        if header[column + 1] != name:
+            raise AcError(f"{path}: column {name} has no imaginary part")
+        if name.startswith(prefix + "_"):
+            phasors[name[len(prefix) + 1:]] = [complex(row[column], row[column + 1]) for row in rows]
+    missing = [node for node in NODES if node not in phasors]
+    if missing:
+        raise AcError(f"{path}: no {prefix} ripple for {', '.join(missing)}")
+    return phasors
+
+
+def read_operating(path, prefix):
+    header, rows = read_columns(path)
+    if len(rows) != 1:
+        raise AcError(f"{path}: {len(rows)} rows, expected one operating point")
+    values = dict(zip(header[1:], rows[0][1:]))
+    point = {}
+    for name in OPERATING:
+        key = f"{prefix}_{name}"
+        if key not in values:
+            raise AcError(f"{path}: no {key}")
+        point[name] = values[key]
+    if point["dvbe"] <= 0 or point["vptat"] <= 0:
+        raise AcError(f"{path}: {prefix} is not at its operating point")
+    return point
+
+
+def read_netlist(path):
+    """Filter capacitances and resistances of ip/ptat_core.sp from their instance lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise AcError(f"{path}: missing")
+    instances = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and not words[0].startswith("*"):
+            instances[words[0].lower()] = words
+    values = {}
+    wanted = {**BRANCH_INSTANCES, **RESISTORS}
+    for key, instance in wanted.items():
+        words = instances.get(instance)
+        if words is None:
+            raise AcError(f"{path}: no instance {instance}")
+        plain = [word for word in words[1:] if "=" not in word]
+        device = plain[-1] if plain else ""
+        sizes = dict(re.findall(r"\b([wl])=(\S+)", " ".join(words)))
+        if set(sizes) != {"w", "l"}:
+            raise AcError(f"{path}: {instance} has no w and l")
+        width, length = (spice_number(sizes[name]) for name in ("w", "l"))
+        if instance in BRANCH_INSTANCES.values():
+            if device != "cap_cmim":
+                raise AcError(f"{path}: {instance} is {device}, not cap_cmim")
+            values[key] = width * length * 1e12 * CMIM_F_PER_UM2
+        else:
+            if device not in SHEET_OHM:
+                raise AcError(f"{path}: {instance} is {device}, not a poly resistor")
+            values[key] = SHEET_OHM[device] * length / width
+    return values
+
+
+# linear change of the filters
 
 def node_ripple(v, w, r, cp, cgs, gm):
-    """Ripple amplitude on a node fed through r, with cp to the quiet rail and cgs to the rippling one."""
+    """Ripple on a node fed through r, with cp to the rippling rail and cgs to the quiet one."""
     return v * cp * r * w / math.hypot(1 + gm * r, (cgs + cp) * r * w)
 
 
-def junction_shift(amplitude, n=NF):
-    """Mean base-emitter shift of an exponential junction with amplitude of ripple on it."""
-    return amplitude ** 2 / (4 * n * BOLTZMANN_VT)
+def branch_voltage(phasors, branch, index):
+    plus, minus = BRANCH_NODES[branch]
+    return phasors[plus][index] - (phasors[minus][index] if minus else 0)
 
 
-def to_celsius(delta_vbe):
+def refilter(supply, transfer, added, index, frequency):
+    """Node ripple with capacitance added across each filter, by the compensation theorem.
+
+    transfer[b][node] is the ripple of node per ampere driven into b's first node out of its second.
+    """
+    branches = [branch for branch in added if added[branch] != 0]
+    if not branches:
+        return {node: supply[node][index] for node in NODES}
+    w = 2 * math.pi * frequency
+    size = len(branches)
+    impedance = numpy.zeros((size, size), dtype=complex)
+    for row, seen in enumerate(branches):
+        for column, driven in enumerate(branches):
+            impedance[row, column] = branch_voltage(transfer[driven], seen, index)
+    admittance = numpy.diag([1j * w * added[branch] for branch in branches])
+    before = numpy.array([branch_voltage(supply, branch, index) for branch in branches])
+    after = numpy.linalg.solve(numpy.eye(size) + impedance @ admittance, before)
+    driven = -admittance @ after
+    return {node: supply[node][index] + sum(transfer[branch][node][index] * current
+                                            for branch, current in zip(branches, driven))
+            for node in NODES}
+
+
+# rectification paths, each in volts of delta-VBE or of VTAP, from complex ripple in volts
+
+def junction_shift(amplitude, n):
+    """Mean voltage shift of an exponential junction with amplitude of ripple on it."""
+    return amplitude ** 2 / (4 * n * THERMAL_VOLTAGE)
+
+
+def to_celsius(delta_vbe, point, snom):
     """A delta-VBE error as a temperature error at VPTAT."""
-    return delta_vbe * GAIN / SLOPE_V_PER_K
+    return delta_vbe * point["vptat"] / point["dvbe"] / snom
 
 
-def junction_term(cq, frequency):
-    """Q1 node: ripple through the cascode drain capacitance against 1/gm of Q1 and CQ."""
-    w = 2 * math.pi * frequency
-    gm = CORE_CURRENT / (NF * BOLTZMANN_VT)
-    admittance = math.hypot(gm, w * (cq + VA_NODE_OWN + CASCODE_DRAIN_TO_WELL))
-    amplitude = RIPPLE_V * w * CASCODE_DRAIN_TO_WELL / admittance
-    return to_celsius(junction_shift(amplitude)), amplitude
+def junction_term(ripple, point):
+    """Q1 and Q2 lose |v|^2 / (4 n VT) of VBE each; the mirror holds their currents, so the loop
+    settles at a current whose drop across R1 is short by the difference."""
+    n = point["q1_ic"] / (point["q1_gm"] * THERMAL_VOLTAGE)
+    return -(junction_shift(abs(ripple["va"]), n) - junction_shift(abs(ripple["qb"]), n))
 
 
-def input_pair_term(rfi, cfi, va_amplitude, frequency):
-    """Differential ripple left at the OTA gates after RFI and CFI, rectified by the weak-inversion pair."""
-    w = 2 * math.pi * frequency
-    resistance = rfi + INPUT_SOURCE_RESISTANCE
-    gate = va_amplitude / math.hypot(1, w * resistance * (cfi + INPUT_PAIR_CGS))
-    return to_celsius(junction_shift(gate, INPUT_PAIR_N))
+def input_pair_term(ripple, point):
+    """The loop balances the pair's mean currents, so the gate with more ripple sits higher by
+    |v|^2 / (4 n VT); INP is on VB, so that offset adds to the drop across R1."""
+    n = point["pair_ids"] / (point["pair_gm"] * THERMAL_VOLTAGE)
+    plus = abs(ripple["inp"] - ripple["tail"])
+    minus = abs(ripple["inn"] - ripple["tail"])
+    return junction_shift(plus, n) - junction_shift(minus, n)
 
 
-def mirror_gate_term(cf, rf, frequency):
-    """Differential part of the mirror gate-source ripple: the common part is removed by the loop."""
-    w = 2 * math.pi * frequency
-    cgs = MIRROR_GATE_TO_VDD + cf
-    amplitude = node_ripple(RIPPLE_V, w, rf, MIRROR_GATE_WIRE_TO_VSS, cgs, 0.0)
-    relative_current = amplitude ** 2 / (2 * MIRROR_OVERDRIVE ** 2)
-    delta_vbe = BOLTZMANN_VT * NF * relative_current * MIRROR_MISMATCH
-    return to_celsius(delta_vbe)
+def mirror_gate_term(ripple, point):
+    """Common gate-source ripple raises every mirror current by |v|^2 / (2 Vov^2); only the
+    mismatch share becomes a branch ratio error, which is n VT of delta-VBE per unit."""
+    overdrive = 2 * point["mirror_ids"] / point["mirror_gm"]
+    relative = abs(ripple["pgate"] - ripple["vdd"]) ** 2 / (2 * overdrive ** 2)
+    n = point["q1_ic"] / (point["q1_gm"] * THERMAL_VOLTAGE)
+    return n * THERMAL_VOLTAGE * relative * MIRROR_MISMATCH
 
 
-def smallest(candidates, term, budget):
-    """The first candidate (smallest area first) whose worst term over frequency meets the budget."""
-    for candidate in candidates:
-        worst = max(term(candidate, frequency) for frequency in FREQUENCIES)
-        if worst <= budget:
-            return candidate, worst
-    raise ValueError("no candidate meets the budget")
+def tap_term(ripple, point):
+    """Each selected switch carries no dc current, so its conductance, which follows its gate
+    less its channel mid-point over Vov, mixed with the ripple across it must average to zero.
+    VTAP moves from the string tap by the sum of those products over the chain."""
+    shift = 0.0
+    for index in range(1, SWITCHES + 1):
+        gate, near, far = (ripple[f"sw{index}_{end}"] for end in ("gate", "near", "far"))
+        drive = gate - (near + far) / 2
+        shift += (drive * (near - far).conjugate()).real / (2 * point[f"sw{index}_vgt"])
+    return shift
 
 
-def placed_terms():
-    """Worst term over FREQUENCIES for each PLACED value, with RFI_OHM and RF_OHM."""
-    cq = PLACED["CQ"][0]
-    va = {frequency: junction_term(cq, frequency)[1] for frequency in FREQUENCIES}
+def paths(ripple, point, snom):
+    """Every modelled path in C at VPTAT, ripple scaled to RIPPLE_V."""
+    scaled = {node: value * RIPPLE_V for node, value in ripple.items()}
     return {
-        "CQ": max(junction_term(cq, f)[0] for f in FREQUENCIES),
-        "CFI": max(input_pair_term(RFI_OHM, PLACED["CFI"][0], va[f], f) for f in FREQUENCIES),
-        "CF": max(mirror_gate_term(PLACED["CF"][0], RF_OHM, f) for f in FREQUENCIES),
+        "junction": to_celsius(junction_term(scaled, point), point, snom),
+        "input pair": to_celsius(input_pair_term(scaled, point), point, snom),
+        "mirror gate": to_celsius(mirror_gate_term(scaled, point), point, snom),
+        "tap": tap_term(scaled, point) / snom,
     }
 
 
+def core_sum(terms):
+    """Paths the filters reach, with no credit for cancellation."""
+    return sum(abs(terms[name]) for name in ("junction", "input pair", "mirror gate"))
+
+
+# sizing
+
+class Model:
+    def __init__(self, folder, netlist, params):
+        folder = Path(folder)
+        self.supply = {name: read_phasors(folder / "ripple_ac.txt", name) for name in ("filtered", "plain")}
+        self.point = {name: read_operating(folder / "ripple_op.txt", name) for name in ("filtered", "plain")}
+        branches = [branch for group in FILTERS.values() for branch in group]
+        self.transfer = {branch: read_phasors(folder / f"ripple_z_{branch}.txt", branch) for branch in branches}
+        self.placed = read_netlist(netlist)
+        self.snom = read_snom(params)
+
+    def capacitance(self, scale):
+        return {branch: self.placed[branch] * scale.get(name, 1.0)
+                for name, group in FILTERS.items() for branch in group}
+
+    def terms(self, frequency, scale=None, capacitance=None):
+        index = FREQUENCIES.index(frequency)
+        capacitance = capacitance or self.capacitance(scale or {})
+        added = {branch: capacitance[branch] - self.placed[branch] for branch in capacitance}
+        ripple = refilter(self.supply["filtered"], self.transfer, added, index, frequency)
+        return paths(ripple, self.point["filtered"], self.snom)
+
+    def plain_terms(self, frequency):
+        index = FREQUENCIES.index(frequency)
+        ripple = {node: values[index] for node, values in self.supply["plain"].items()}
+        return paths(ripple, self.point["plain"], self.snom)
+
+    def worst_core(self, capacitance):
+        return max(core_sum(self.terms(frequency, capacitance=capacitance)) for frequency in FREQUENCIES)
+
+
+def smallest(candidates, judge, budget):
+    """The smallest candidate whose judged figure meets the budget, with that figure."""
+    for candidate in sorted(candidates):
+        figure = judge(candidate)
+        if figure <= budget:
+            return candidate, figure
+    raise ValueError("no candidate meets the budget")
+
+
+def side_um(capacitance):
+    return math.sqrt(capacitance / CMIM_F_PER_UM2)
+
+
+def run_ac_deck():
+    command = [sys.executable, str(ROOT / "benches" / "blocks" / "run.py"), str(AC_DECK),
+               "--corner", "tt", "--set", "vdd=3.0"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise AcError(f"{AC_COMMAND} failed, see {AC_FOLDER / 'run.log'}")
+
+
+def print_ripple(model):
+    print(f"node ripple from {AC_COMMAND} (schematic), mV per {RIPPLE_V * 1e3:.0f} mV at the supply")
+    columns = [("VA", "va", None), ("VB", "vb", None), ("QB", "qb", None), ("TAIL", "tail", None),
+               ("INP-TAIL", "inp", "tail"), ("INN-TAIL", "inn", "tail"), ("PGATE-VDD", "pgate", "vdd"),
+               ("PCAS-VDD", "pcas", "vdd"), ("IOUT", "iout", None), ("R2B", "r2b", None), ("VTAP", "vtap", None)]
+    columns += [(f"SW{index} G-S", f"sw{index}_gate", f"sw{index}_near") for index in range(1, SWITCHES + 1)]
+    for sensor in ("filtered", "plain"):
+        print(f"  {sensor}: magnitude (phase in degrees)")
+        for label, plus, minus in columns:
+            cells = []
+            for index in range(len(FREQUENCIES)):
+                value = model.supply[sensor][plus][index]
+                if minus:
+                    value -= model.supply[sensor][minus][index]
+                value *= RIPPLE_V
+                cells.append(f"{abs(value) * 1e3:8.3f} ({math.degrees(cmath.phase(value)):6.1f})")
+            print(f"    {label:10s}" + "".join(f" {cell:>18s}" for cell in cells))
+        print("    " + " " * 10 + "".join(f" {frequency:>18.0e}" for frequency in FREQUENCIES))
+
+
+def print_prediction(model):
+    print("model against transistor shifts at tt, 3.0 V (C at VPTAT)")
+    print("  frequency  sensor     junction  input pair  mirror gate     tap    model  transistor (recorded)")
+    for frequency in REPORTED:
+        for sensor in ("filtered", "plain"):
+            terms = model.terms(frequency) if sensor == "filtered" else model.plain_terms(frequency)
+            total = sum(terms.values())
+            recorded = RECORDED_C[frequency][sensor]
+            shown = f"{recorded:+.3f}" if recorded is not None else "not run"
+            print(f"  {frequency:9.0e}  {sensor:9s} {terms['junction']:+9.4f} {terms['input pair']:+11.5f} "
+                  f"{terms['mirror gate']:+12.5f} {terms['tap']:+8.4f} {total:+8.3f}  {shown}")
+    print("  the transistor figures are recorded from the ripple bench, not computed here; the buffer path")
+    print("  (under 0.02 C in doc/failures/ripple-attempts.md) is not modelled")
+
+
+def size_filters(model):
+    print(f"sizing, worst over 1 MHz to 1 GHz of the core paths' magnitudes, budget {CORE_BUDGET_C:.3f} C")
+    sides = [0.0] + [float(side) for side in range(4, 61)]
+    results = {}
+    for name, group in FILTERS.items():
+        def judge(side, name=name):
+            scale = {name: side ** 2 * CMIM_F_PER_UM2 / model.placed[group[0]]}
+            return model.worst_core(model.capacitance(scale))
+        try:
+            side, figure = smallest(sides, judge, CORE_BUDGET_C)
+        except ValueError:
+            side, figure = None, None
+        results[name] = side
+        placed = side_um(model.placed[group[0]])
+        asked = "none in 0 to 60 um" if side is None else f"{side:.0f} x {side:.0f} um for {figure:.3f} C"
+        print(f"  {name:4s} least {asked}, others as placed; placed {placed:.0f} x {placed:.0f} um")
+
+    pair_capacitance = model.point["filtered"]["pair_cgg"]
+    for label, cfi in (("placed", model.placed["cfia"]), ("none", 0.0)):
+        pole = 1 / (2 * math.pi * model.placed["RFI"] * (cfi + pair_capacitance))
+        print(f"  RFI pole with CFI {label}: {pole / 1e6:.2f} MHz ({pole / LOOP_CROSSOVER_HZ:.0f} x the "
+              f"{LOOP_CROSSOVER_HZ / 1e3:.0f} kHz crossover, the input pair's own {pair_capacitance * 1e12:.2f} pF dominates)")
+    margins = ", ".join(f"{size} {value:.1f} deg" for size, value in RECORDED_PHASE_MARGIN.items())
+    print(f"  CF is held by the loop's phase margin (at least {PHASE_MARGIN_MIN_DEG:.0f} deg), recorded at tt: {margins}")
+    return results
+
+
+def area_table(model, factors=(0.5, 0.75, 1.0, 1.5, 2.0)):
+    """Worst signed total and worst core sum over frequency, one filter scaled at a time."""
+    rows = []
+    for name, group in FILTERS.items():
+        for factor in factors:
+            capacitance = model.capacitance({name: factor})
+            worst_total = max((sum(model.terms(f, capacitance=capacitance).values()) for f in FREQUENCIES), key=abs)
+            worst_core = model.worst_core(capacitance)
+            area = capacitance[group[0]] * len(group) / CMIM_F_PER_UM2
+            rows.append((name, factor, capacitance[group[0]], area, worst_core, worst_total))
+    return rows
+
+
+def print_area_table(rows):
+    print("worst shift against filter area, one filter scaled at a time (model, schematic)")
+    print("| Filter | Scale | Capacitance each | Area, all units | Core paths, worst | Total with tap, worst |")
+    print("| --- | --- | --- | --- | --- | --- |")
+    for name, factor, capacitance, area, core, total in rows:
+        print(f"| {name} | {factor:.2f} | {capacitance * 1e15:.0f} fF | {area:.0f} um^2 | {core:.3f} C | {total:+.3f} C |")
+
+
 def main():
-    print("ripple model, 100 mV peak, 1 MHz to 1 GHz")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--ac", default=str(AC_FOLDER), help="folder of the ac deck's output")
+    parser.add_argument("--netlist", default=str(ROOT / "ip" / "ptat_core.sp"))
+    parser.add_argument("--params", default=str(ROOT / "benches" / "params.sp"))
+    parser.add_argument("--run", action="store_true", help="run the ac deck first")
+    args = parser.parse_args()
 
-    cq_values = [value * 1e-15 for value in range(0, 1001, 25)]
-    cq, worst = smallest(cq_values, lambda c, f: junction_term(c, f)[0], BUDGET_C["junction"])
-    cq_margin = 2 * cq
-    print(f"CQ: least {cq * 1e15:.0f} fF for {worst:.3f} C; placed {cq_margin * 1e15:.0f} fF "
-          f"({cq_margin / CMIM_F_PER_UM2:.0f} um^2) for the slow corner and the extracted drain")
-    for frequency in FREQUENCIES:
-        plain, _ = junction_term(0.0, frequency)
-        filtered, _ = junction_term(cq_margin, frequency)
-        print(f"  {frequency:8.0e} Hz  junction term {plain:8.4f} C without CQ, {filtered:8.5f} C with it")
+    try:
+        if args.run:
+            run_ac_deck()
+        model = Model(args.ac, args.netlist, args.params)
+    except AcError as error:
+        sys.exit(f"filters: {error}")
 
-    rfi = RFI_OHM
-    cfi_values = [value * 1e-15 for value in range(0, 2001, 25)]
-    va = {frequency: junction_term(cq_margin, frequency)[1] for frequency in FREQUENCIES}
-    cfi, worst = smallest(cfi_values, lambda c, f: input_pair_term(rfi, c, va[f], f), BUDGET_C["input_pair"])
-    print(f"CFI: least {cfi * 1e15:.0f} fF with RFI {rfi / 1e3:.1f} kOhm for {worst:.4f} C")
-
-    rf = RF_OHM
-    cf_values = [value * 1e-15 for value in range(0, 5001, 50)]
-    cf, worst = smallest(cf_values, lambda c, f: mirror_gate_term(c, rf, f), BUDGET_C["mirror_gate"])
-    print(f"CF: least {cf * 1e15:.0f} fF with RF {rf / 1e3:.0f} kOhm for {worst:.4f} C")
-
-    print("placed in ip/ptat_core.sp, worst term over 1 MHz to 1 GHz")
-    terms = placed_terms()
-    for name, (value, reason) in PLACED.items():
-        print(f"  {name:4s} {value * 1e15:7.0f} fF  {terms[name]:.5f} C  {reason}")
+    print_ripple(model)
+    print()
+    print_prediction(model)
+    print()
+    size_filters(model)
+    print()
+    print_area_table(area_table(model))
 
 
 if __name__ == "__main__":
