@@ -24,10 +24,12 @@ build/gmid/done: sizing/gmid_sweep.py
 	$(PYTHON) sizing/gmid_sweep.py --corners ss --temps -40
 	touch $@
 
-# node ripple of both sensors for the rectification model
-RIPPLE_AC := build/blocks/ripple_ac_tt/ripple_ac.txt
-$(RIPPLE_AC): benches/blocks/ripple_ac.sp $(wildcard ip/*.sp)
-	$(PYTHON) benches/blocks/run.py benches/blocks/ripple_ac.sp --corner tt --set vdd=3.0 > /dev/null
+# node ripple of both sensors for the rectification model, every corner at 3.0 and 3.5 v
+RIPPLE_AC_CASES := tt_3.0 tt_3.5 slow_3.0 slow_3.5 fast_3.0 fast_3.5
+RIPPLE_AC := $(foreach case,$(RIPPLE_AC_CASES),build/blocks/ripple_ac_$(case)/ripple_ac.txt)
+build/blocks/ripple_ac_%/ripple_ac.txt: benches/blocks/ripple_ac.sp $(wildcard ip/*.sp)
+	$(PYTHON) benches/blocks/run.py benches/blocks/ripple_ac.sp --corner $(word 1,$(subst _, ,$*)) \
+		--set vdd=$(word 2,$(subst _, ,$*)) --tag $(word 2,$(subst _, ,$*)) > /dev/null
 
 sizing: gmid $(RIPPLE_AC)
 	$(PYTHON) sizing/filters.py

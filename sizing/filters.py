@@ -24,15 +24,17 @@ RIPPLE_V = 0.1
 RIPPLE_LIMIT_C = 0.25
 FREQUENCIES = [1e6, 1e7, 1e8, 1e9]
 REPORTED = [1e8, 1e9]
-THERMAL_VOLTAGE = 0.025865
+BOLTZMANN_OVER_Q = 8.617333e-5
 SWITCHES = 5
 CMIM_F_PER_UM2 = 1.5e-15
 SHEET_OHM = {"rppd": 260.0, "rhigh": 1360.0}
 
-# the ac deck runs at tt and 27 c, where THERMAL_VOLTAGE holds
+# the ripple row's corners and supplies, each an ac run in its own folder
 AC_DECK = ROOT / "benches" / "blocks" / "ripple_ac.sp"
-AC_FOLDER = ROOT / "build" / "blocks" / "ripple_ac_tt"
-AC_COMMAND = "python3 benches/blocks/run.py benches/blocks/ripple_ac.sp --corner tt --set vdd=3.0"
+AC_ROOT = ROOT / "build" / "blocks"
+AC_CASES = [("tt", "3.0"), ("tt", "3.5"), ("slow", "3.0"), ("slow", "3.5"), ("fast", "3.0"), ("fast", "3.5")]
+REPORTED_CASE = ("tt", "3.0")
+AC_COMMAND = "python3 benches/blocks/run.py benches/blocks/ripple_ac.sp --corner C --set vdd=V --tag V"
 
 # filter capacitors in ip/ptat_core.sp, each with its probe in the ac deck
 FILTERS = {"CQ": ("cqa", "cqb"), "CFI": ("cfia", "cfib"), "CF": ("cf",)}
@@ -50,7 +52,7 @@ OPERATING += [f"sw{index}_vgt" for index in range(1, SWITCHES + 1)]
 # current into a branch ratio error; 2 % of it is assumed, since the ac run cannot see it
 MIRROR_MISMATCH = 0.02
 
-# core paths get half the row, the rest is left to the tap path and the corners
+# core paths get half the row, the rest is left to the tap path
 CORE_BUDGET_C = 0.5 * RIPPLE_LIMIT_C
 
 # the loop's crossover (doc/loop_ota.md, slow corner) and the least ratio kept to the input filter pole
@@ -118,7 +120,18 @@ def read_phasors(path, prefix):
     return phasors
 
 
-def read_operating(path, prefix):
+def read_temperature(path):
+    path = Path(path)
+    if not path.is_file():
+        raise AcError(f"{path}: missing")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".temp":
+            return spice_number(words[1])
+    raise AcError(f"{path}: no .temp line")
+
+
+def read_operating(path, prefix, temperature):
     header, rows = read_columns(path)
     if len(rows) != 1:
         raise AcError(f"{path}: {len(rows)} rows, expected one operating point")
@@ -129,6 +142,7 @@ def read_operating(path, prefix):
         if key not in values:
             raise AcError(f"{path}: no {key}")
         point[name] = values[key]
+    point["vt"] = BOLTZMANN_OVER_Q * (temperature + 273.15)
     if point["dvbe"] <= 0 or point["vptat"] <= 0:
         raise AcError(f"{path}: {prefix} is not at its operating point")
     return point
@@ -204,9 +218,9 @@ def refilter(supply, transfer, added, index, frequency):
 
 # rectification paths, each in volts of delta-VBE or of VTAP, from complex ripple in volts
 
-def junction_shift(amplitude, n):
+def junction_shift(amplitude, n, vt):
     """Mean voltage shift of an exponential junction with amplitude of ripple on it."""
-    return amplitude ** 2 / (4 * n * THERMAL_VOLTAGE)
+    return amplitude ** 2 / (4 * n * vt)
 
 
 def to_celsius(delta_vbe, point, snom):
@@ -217,17 +231,19 @@ def to_celsius(delta_vbe, point, snom):
 def junction_term(ripple, point):
     """Q1 and Q2 lose |v|^2 / (4 n VT) of VBE each; the mirror holds their currents, so the loop
     settles at a current whose drop across R1 is short by the difference."""
-    n = point["q1_ic"] / (point["q1_gm"] * THERMAL_VOLTAGE)
-    return -(junction_shift(abs(ripple["va"]), n) - junction_shift(abs(ripple["qb"]), n))
+    vt = point["vt"]
+    n = point["q1_ic"] / (point["q1_gm"] * vt)
+    return -(junction_shift(abs(ripple["va"]), n, vt) - junction_shift(abs(ripple["qb"]), n, vt))
 
 
 def input_pair_term(ripple, point):
     """The loop balances the pair's mean currents, so the gate with more ripple sits higher by
     |v|^2 / (4 n VT); INP is on VB, so that offset adds to the drop across R1."""
-    n = point["pair_ids"] / (point["pair_gm"] * THERMAL_VOLTAGE)
+    vt = point["vt"]
+    n = point["pair_ids"] / (point["pair_gm"] * vt)
     plus = abs(ripple["inp"] - ripple["tail"])
     minus = abs(ripple["inn"] - ripple["tail"])
-    return junction_shift(plus, n) - junction_shift(minus, n)
+    return junction_shift(plus, n, vt) - junction_shift(minus, n, vt)
 
 
 def mirror_gate_term(ripple, point):
@@ -235,8 +251,7 @@ def mirror_gate_term(ripple, point):
     mismatch share becomes a branch ratio error, which is n VT of delta-VBE per unit."""
     overdrive = 2 * point["mirror_ids"] / point["mirror_gm"]
     relative = abs(ripple["pgate"] - ripple["vdd"]) ** 2 / (2 * overdrive ** 2)
-    n = point["q1_ic"] / (point["q1_gm"] * THERMAL_VOLTAGE)
-    return n * THERMAL_VOLTAGE * relative * MIRROR_MISMATCH
+    return point["q1_ic"] / point["q1_gm"] * relative * MIRROR_MISMATCH
 
 
 def tap_term(ripple, point):
@@ -273,7 +288,8 @@ class Model:
     def __init__(self, folder, netlist, params):
         folder = Path(folder)
         self.supply = {name: read_phasors(folder / "ripple_ac.txt", name) for name in ("filtered", "plain")}
-        self.point = {name: read_operating(folder / "ripple_op.txt", name) for name in ("filtered", "plain")}
+        temperature = read_temperature(folder / "corner.inc")
+        self.point = {name: read_operating(folder / "ripple_op.txt", name, temperature) for name in ("filtered", "plain")}
         branches = [branch for group in FILTERS.values() for branch in group]
         self.transfer = {branch: read_phasors(folder / f"ripple_z_{branch}.txt", branch) for branch in branches}
         self.placed = read_netlist(netlist)
@@ -312,22 +328,43 @@ def side_um(capacitance):
     return math.sqrt(capacitance / CMIM_F_PER_UM2)
 
 
-def run_ac_deck():
-    command = [sys.executable, str(ROOT / "benches" / "blocks" / "run.py"), str(AC_DECK),
-               "--corner", "tt", "--set", "vdd=3.0"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise AcError(f"{AC_COMMAND} failed, see {AC_FOLDER / 'run.log'}")
+def case_name(case):
+    return f"{case[0]}, {case[1]} V"
+
+
+def ac_folder(root, case):
+    return Path(root) / f"ripple_ac_{case[0]}_{case[1]}"
+
+
+def run_ac_decks(root):
+    for corner, vdd in AC_CASES:
+        command = [sys.executable, str(ROOT / "benches" / "blocks" / "run.py"), str(AC_DECK),
+                   "--corner", corner, "--set", f"vdd={vdd}", "--tag", vdd]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise AcError(f"ac deck failed at {case_name((corner, vdd))}, see {ac_folder(root, (corner, vdd)) / 'run.log'}")
+
+
+def worst_core(models, scale):
+    """Worst over cases and frequencies of the core paths' magnitudes, with the case."""
+    return max((models[case].worst_core(models[case].capacitance(scale)), case) for case in models)
+
+
+def worst_total(models, scale):
+    totals = [(sum(model.terms(frequency, scale=scale).values()), case)
+              for case, model in models.items() for frequency in FREQUENCIES]
+    return max(totals, key=lambda item: abs(item[0]))
 
 
 def print_ripple(model):
-    print(f"node ripple from {AC_COMMAND} (schematic), mV per {RIPPLE_V * 1e3:.0f} mV at the supply")
+    print(f"node ripple at {case_name(REPORTED_CASE)} (ac deck, schematic), mV per {RIPPLE_V * 1e3:.0f} mV "
+          "at the supply, phase in degrees")
     columns = [("VA", "va", None), ("VB", "vb", None), ("QB", "qb", None), ("TAIL", "tail", None),
                ("INP-TAIL", "inp", "tail"), ("INN-TAIL", "inn", "tail"), ("PGATE-VDD", "pgate", "vdd"),
                ("PCAS-VDD", "pcas", "vdd"), ("IOUT", "iout", None), ("R2B", "r2b", None), ("VTAP", "vtap", None)]
     columns += [(f"SW{index} G-S", f"sw{index}_gate", f"sw{index}_near") for index in range(1, SWITCHES + 1)]
     for sensor in ("filtered", "plain"):
-        print(f"  {sensor}: magnitude (phase in degrees)")
+        print(f"  {sensor:11s}" + "".join(f" {frequency:>17.0e}" for frequency in FREQUENCIES))
         for label, plus, minus in columns:
             cells = []
             for index in range(len(FREQUENCIES)):
@@ -336,13 +373,12 @@ def print_ripple(model):
                     value -= model.supply[sensor][minus][index]
                 value *= RIPPLE_V
                 cells.append(f"{abs(value) * 1e3:8.3f} ({math.degrees(cmath.phase(value)):6.1f})")
-            print(f"    {label:10s}" + "".join(f" {cell:>18s}" for cell in cells))
-        print("    " + " " * 10 + "".join(f" {frequency:>18.0e}" for frequency in FREQUENCIES))
+            print(f"    {label:9s}" + "".join(f" {cell:>17s}" for cell in cells))
 
 
 def print_prediction(model):
-    print("model against transistor shifts at tt, 3.0 V (C at VPTAT)")
-    print("  frequency  sensor     junction  input pair  mirror gate     tap    model  transistor (recorded)")
+    print(f"model against transistor shifts at {case_name(REPORTED_CASE)} (C at VPTAT)")
+    print("  frequency  sensor     junction  input pair  mirror gate      tap    model  transistor (recorded)")
     for frequency in REPORTED:
         for sensor in ("filtered", "plain"):
             terms = model.terms(frequency) if sensor == "filtered" else model.plain_terms(frequency)
@@ -355,43 +391,68 @@ def print_prediction(model):
     print("  (under 0.02 C in doc/failures/ripple-attempts.md) is not modelled")
 
 
-def size_filters(model):
-    print(f"sizing, worst over 1 MHz to 1 GHz of the core paths' magnitudes, budget {CORE_BUDGET_C:.3f} C")
+def print_cases(models):
+    print("model by case, worst over 1 MHz to 1 GHz (C at VPTAT)")
+    print("  case            core paths  tap (signed)  total (signed)  plain total (signed)")
+    for case, model in models.items():
+        core = model.worst_core(model.capacitance({}))
+        tap = max((model.terms(frequency)["tap"] for frequency in FREQUENCIES), key=abs)
+        total = max((sum(model.terms(frequency).values()) for frequency in FREQUENCIES), key=abs)
+        plain = max((sum(model.plain_terms(frequency).values()) for frequency in FREQUENCIES), key=abs)
+        print(f"  {case_name(case):15s} {core:10.3f} {tap:+13.3f} {total:+15.3f} {plain:+21.3f}")
+
+
+def size_filters(models):
+    print(f"sizing, worst over cases and 1 MHz to 1 GHz of the core paths' magnitudes, budget {CORE_BUDGET_C:.3f} C")
+    reference = models[REPORTED_CASE]
     sides = [0.0] + [float(side) for side in range(4, 61)]
-    results = {}
-    for name, group in FILTERS.items():
+
+    def scale_for(name, side):
+        return side ** 2 * CMIM_F_PER_UM2 / reference.placed[FILTERS[name][0]]
+
+    # CF stays as placed for the phase margin, CQ is sized without CFI, then CFI with that CQ
+    scale = {"CFI": 0.0}
+    results = {"CF": side_um(reference.placed["cf"])}
+    for name, condition in (("CQ", "CFI none, CF as placed"), ("CFI", "CQ at its least, CF as placed"),
+                            ("CF", "CQ and CFI at their least")):
         def judge(side, name=name):
-            scale = {name: side ** 2 * CMIM_F_PER_UM2 / model.placed[group[0]]}
-            return model.worst_core(model.capacitance(scale))
+            return worst_core(models, {**scale, name: scale_for(name, side)})[0]
         try:
             side, figure = smallest(sides, judge, CORE_BUDGET_C)
+            asked = f"{side:.0f} x {side:.0f} um for {figure:.3f} C"
         except ValueError:
-            side, figure = None, None
-        results[name] = side
-        placed = side_um(model.placed[group[0]])
-        asked = "none in 0 to 60 um" if side is None else f"{side:.0f} x {side:.0f} um for {figure:.3f} C"
-        print(f"  {name:4s} least {asked}, others as placed; placed {placed:.0f} x {placed:.0f} um")
+            side, asked = None, "more than 60 x 60 um"
+        if name != "CF":
+            results[name] = side
+            scale[name] = scale_for(name, side if side is not None else 60.0)
+        placed = side_um(reference.placed[FILTERS[name][0]])
+        print(f"  {name:4s} least {asked} ({condition}); placed {placed:.0f} x {placed:.0f} um")
 
-    pair_capacitance = model.point["filtered"]["pair_cgg"]
-    for label, cfi in (("placed", model.placed["cfia"]), ("none", 0.0)):
-        pole = 1 / (2 * math.pi * model.placed["RFI"] * (cfi + pair_capacitance))
-        print(f"  RFI pole with CFI {label}: {pole / 1e6:.2f} MHz ({pole / LOOP_CROSSOVER_HZ:.0f} x the "
-              f"{LOOP_CROSSOVER_HZ / 1e3:.0f} kHz crossover, the input pair's own {pair_capacitance * 1e12:.2f} pF dominates)")
+    for label, cfi in (("placed", reference.placed["cfia"]), ("none", 0.0)):
+        slowest = min((1 / (2 * math.pi * model.placed["RFI"] * (cfi + model.point["filtered"]["pair_cgg"])), case)
+                      for case, model in models.items())
+        pole, case = slowest
+        print(f"  RFI pole with CFI {label}: {pole / 1e6:.2f} MHz at {case_name(case)}, "
+              f"{pole / LOOP_CROSSOVER_HZ:.0f} x the {LOOP_CROSSOVER_HZ / 1e3:.0f} kHz crossover")
+    print(f"  the input pair's own gate capacitance ({reference.point['filtered']['pair_cgg'] * 1e12:.2f} pF at "
+          f"{case_name(REPORTED_CASE)}) sets that pole, so CFI is not held by it")
     margins = ", ".join(f"{size} {value:.1f} deg" for size, value in RECORDED_PHASE_MARGIN.items())
     print(f"  CF is held by the loop's phase margin (at least {PHASE_MARGIN_MIN_DEG:.0f} deg), recorded at tt: {margins}")
     return results
 
 
-def area_table(model, factors=(0.5, 0.75, 1.0, 1.5, 2.0)):
-    """Worst signed total and worst core sum over frequency, one filter scaled at a time."""
+def area_table(models, factors=(0.5, 0.75, 1.0, 1.5, 2.0)):
+    """Worst core sum and worst signed total over cases and frequencies, one filter scaled at a time."""
+    reference = models[REPORTED_CASE]
     rows = []
     for name, group in FILTERS.items():
         for factor in factors:
-            capacitance = model.capacitance({name: factor})
-            worst_total = max((sum(model.terms(f, capacitance=capacitance).values()) for f in FREQUENCIES), key=abs)
-            worst_core = model.worst_core(capacitance)
-            area = capacitance[group[0]] * len(group) / CMIM_F_PER_UM2
-            rows.append((name, factor, capacitance[group[0]], area, worst_core, worst_total))
+            scale = {name: factor}
+            capacitance = reference.placed[group[0]] * factor
+            area = capacitance * len(group) / CMIM_F_PER_UM2
+            core, core_case = worst_core(models, scale)
+            total, total_case = worst_total(models, scale)
+            rows.append((name, factor, capacitance, area, core, core_case, total, total_case))
     return rows
 
 
@@ -399,32 +460,35 @@ def print_area_table(rows):
     print("worst shift against filter area, one filter scaled at a time (model, schematic)")
     print("| Filter | Scale | Capacitance each | Area, all units | Core paths, worst | Total with tap, worst |")
     print("| --- | --- | --- | --- | --- | --- |")
-    for name, factor, capacitance, area, core, total in rows:
-        print(f"| {name} | {factor:.2f} | {capacitance * 1e15:.0f} fF | {area:.0f} um^2 | {core:.3f} C | {total:+.3f} C |")
+    for name, factor, capacitance, area, core, core_case, total, total_case in rows:
+        print(f"| {name} | {factor:.2f} | {capacitance * 1e15:.0f} fF | {area:.0f} um^2 | "
+              f"{core:.3f} C ({case_name(core_case)}) | {total:+.3f} C ({case_name(total_case)}) |")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--ac", default=str(AC_FOLDER), help="folder of the ac deck's output")
+    parser.add_argument("--ac", default=str(AC_ROOT), help="folder holding the ac deck's run folders")
     parser.add_argument("--netlist", default=str(ROOT / "ip" / "ptat_core.sp"))
     parser.add_argument("--params", default=str(ROOT / "benches" / "params.sp"))
-    parser.add_argument("--run", action="store_true", help="run the ac deck first")
+    parser.add_argument("--run", action="store_true", help="run the ac deck at every case first")
     args = parser.parse_args()
 
     try:
         if args.run:
-            run_ac_deck()
-        model = Model(args.ac, args.netlist, args.params)
+            run_ac_decks(args.ac)
+        models = {case: Model(ac_folder(args.ac, case), args.netlist, args.params) for case in AC_CASES}
     except AcError as error:
         sys.exit(f"filters: {error}")
 
-    print_ripple(model)
+    print_ripple(models[REPORTED_CASE])
     print()
-    print_prediction(model)
+    print_prediction(models[REPORTED_CASE])
     print()
-    size_filters(model)
+    print_cases(models)
     print()
-    print_area_table(area_table(model))
+    size_filters(models)
+    print()
+    print_area_table(area_table(models))
 
 
 if __name__ == "__main__":

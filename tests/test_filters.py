@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sizing"))
 import filters  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
-VT = filters.THERMAL_VOLTAGE
+VT = filters.BOLTZMANN_OVER_Q * 300.15
 
 
 def quiet_ripple(**nodes):
@@ -19,7 +19,7 @@ def quiet_ripple(**nodes):
 
 def point(**values):
     base = {name: 1.0 for name in filters.OPERATING}
-    base.update({"q1_ic": VT, "q1_gm": 1.0, "pair_ids": VT, "pair_gm": 1.0})
+    base.update({"q1_ic": VT, "q1_gm": 1.0, "pair_ids": VT, "pair_gm": 1.0, "vt": VT})
     base.update(values)
     return base
 
@@ -137,3 +137,20 @@ def test_smallest_fails_when_nothing_meets():
 def test_core_sum_takes_no_credit_for_cancellation():
     terms = {"junction": -0.1, "input pair": 0.02, "mirror gate": 0.0, "tap": 0.3}
     assert filters.core_sum(terms) == pytest.approx(0.12)
+
+
+def test_thermal_voltage_follows_the_corner_temperature(tmp_path):
+    (tmp_path / "corner.inc").write_text(".lib cornerHBT.lib hbt_typ\n.temp 125\n.param vdd=3.0\n")
+    assert filters.read_temperature(tmp_path / "corner.inc") == pytest.approx(125.0)
+    (tmp_path / "ripple_op.txt").write_text(" ".join(["scale"] + [f"plain_{n}" for n in filters.OPERATING])
+                                            + "\n" + " ".join(["3.0"] + ["1.0"] * len(filters.OPERATING)) + "\n")
+    operating = filters.read_operating(tmp_path / "ripple_op.txt", "plain", 125.0)
+    assert operating["vt"] == pytest.approx(0.034310, rel=1e-4)
+
+
+def test_missing_temperature_or_run_folder_fails(tmp_path):
+    (tmp_path / "corner.inc").write_text(".param vdd=3.0\n")
+    with pytest.raises(filters.AcError):
+        filters.read_temperature(tmp_path / "corner.inc")
+    with pytest.raises(filters.AcError):
+        filters.Model(tmp_path / "no_run", CASES / "ptat_core_filters.sp", tmp_path / "params.sp")
