@@ -55,7 +55,7 @@ MIRROR_MISMATCH = 0.02
 # core paths get half the row, the rest is left to the tap path
 CORE_BUDGET_C = 0.5 * RIPPLE_LIMIT_C
 
-# the loop's crossover (doc/loop_ota.md, slow corner) and the least ratio kept to the input filter pole
+# the loop's crossover at tt (doc/failures/loop_phase_margin.md) and the least ratio kept to the RFI pole
 LOOP_CROSSOVER_HZ = 335e3
 INPUT_POLE_RATIO = 10.0
 
@@ -432,8 +432,10 @@ def size_filters(models):
         slowest = min((1 / (2 * math.pi * model.placed["RFI"] * (cfi + model.point["filtered"]["pair_cgg"])), case)
                       for case, model in models.items())
         pole, case = slowest
-        print(f"  RFI pole with CFI {label}: {pole / 1e6:.2f} MHz at {case_name(case)}, "
-              f"{pole / LOOP_CROSSOVER_HZ:.0f} x the {LOOP_CROSSOVER_HZ / 1e3:.0f} kHz crossover")
+        ratio = pole / LOOP_CROSSOVER_HZ
+        verdict = "meets" if ratio >= INPUT_POLE_RATIO else "misses"
+        print(f"  RFI pole with CFI {label}: {pole / 1e6:.2f} MHz at {case_name(case)}, {ratio:.0f} x the "
+              f"{LOOP_CROSSOVER_HZ / 1e3:.0f} kHz crossover, {verdict} the {INPUT_POLE_RATIO:.0f} x kept")
     print(f"  the input pair's own gate capacitance ({reference.point['filtered']['pair_cgg'] * 1e12:.2f} pF at "
           f"{case_name(REPORTED_CASE)}) sets that pole, so CFI is not held by it")
     margins = ", ".join(f"{size} {value:.1f} deg" for size, value in RECORDED_PHASE_MARGIN.items())
