@@ -64,7 +64,7 @@ INPUT_POLE_RATIO = 10.0
 # the plain sensor's sign is that of its two half-window figures
 RECORDED_C = {
     1e8: {"filtered": +0.070756, "plain": -0.54498},
-    1e9: {"filtered": None, "plain": None},
+    1e9: {"filtered": +0.095988, "plain": -5.4916},
 }
 
 # loop phase margin at tt by CF, recorded (doc/failures/loop_phase_margin.md, doc/loop_ota.md)
