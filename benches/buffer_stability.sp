@@ -20,10 +20,10 @@ rt1 T1S TRIM1 1k
 rt0 T0S TRIM0 1k
 
 * sensor leaves, wired as in caution_therm
-xcore VDD 0 CTRL PGATE PCAS INP INN TAIL IOUT R2B IBIAS BOTA BBUF1 BBUF2 ptat_core
+xcore VDD 0 CTRL PGATE PCAS INP INN TAIL IOUT R2B IBIAS BOTA BBUF1 BBUF2 VSEL ptat_core
 xota VDD 0 INP INN TAIL CTRL PCAS BOTA ENB loop_ota
 xstart VDD 0 EN ENB PGATE PCAS startup
-xtrim VDD 0 IOUT R2B VTAP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ENB trim_mux
+xtrim VDD 0 IOUT R2B VTAP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ENB VSEL trim_mux
 xbuf VDD 0 VTAP VFB VPTAT BBUF1 BBUF2 ENB out_buffer
 
 * two-injection probe: plus terminal on the driving side, current injected into it

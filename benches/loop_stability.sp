@@ -14,10 +14,10 @@ rt1 0 TRIM1 1k
 rt0 0 TRIM0 1k
 
 * leaves wired as in caution_therm, with ctrl split at the ota output
-xcore VDD 0 CTRL PGATE PCAS INP INN TAIL IOUT R2B IBIAS BOTA BBUF1 BBUF2 ptat_core
+xcore VDD 0 CTRL PGATE PCAS INP INN TAIL IOUT R2B IBIAS BOTA BBUF1 BBUF2 VSEL ptat_core
 xota VDD 0 INP INN TAIL CTRLO PCAS BOTA ENB loop_ota
 xstart VDD 0 EN ENB PGATE PCAS startup
-xtrim VDD 0 IOUT R2B VTAP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ENB trim_mux
+xtrim VDD 0 IOUT R2B VTAP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ENB VSEL trim_mux
 xbuf VDD 0 VTAP VPTAT VPTAT BBUF1 BBUF2 ENB out_buffer
 
 * two-injection probe, voltage source plus on the ota side, current injected into the ota side

@@ -63,7 +63,7 @@ XMND2 ncdmid1 NCAS VSS VSS sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3
 * pcas branch
 XMNQ1 PCAS BOTA pqmid1 VSS sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMNQ2 pqmid1 BOTA VSS VSS sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPQ PCAS PCAS VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPQ PCAS PCAS VDD VDD sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ weak diode, pcas low enough for 0.6 v across the 10u/8u mirror units at slow
 
 * power down
 XMEN BOTA ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

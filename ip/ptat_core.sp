@@ -1,10 +1,10 @@
-.subckt ptat_core VDD VSS CTRL PGATE PCAS INP INN TAIL IOUT R2B IBIAS BOTA BBUF1 BBUF2
+.subckt ptat_core VDD VSS CTRL PGATE PCAS INP INN TAIL IOUT R2B IBIAS BOTA BBUF1 BBUF2 VSEL
 
 * mirror gate filter
 xrf CTRL PGATE VSS rhigh w=0.5u l=60u
 * rf: about 180 kohm, keeps ctrl-side parasitic ripple off pgate
-xcf PGATE VDD cap_cmim w=40u l=40u
-* cf: 2.4 pf to the mirror source, sets the loop's dominant pole for 60 degrees at tt and slow
+xcf PGATE VDD cap_cmim w=30u l=30u
+* cf: 1.35 pf to the mirror source, with the units' gates sets the loop's dominant pole for 60 degrees
 
 * loop amplifier input filters
 xrfia VA INN VSS rppd w=2u l=20u
@@ -13,37 +13,51 @@ xrfib VB INP VSS rppd w=2u l=20u
 xcfia INN TAIL cap_cmim w=12u l=12u
 xcfib INP TAIL cap_cmim w=12u l=12u
 * cfi: 0.22 pf each plus the input pair's own cgs
+xctail TAIL VSS cap_cmim w=26u l=26u
+* ctail: 1 pf, halves the supply ripple that the pair's n-wells put on tail and its gate capacitance hands to va
 
 * base-emitter capacitors
 xcqa VA VSS cap_cmim w=18u l=18u
 xcqb VB VSS cap_cmim w=18u l=18u
 * cq: 0.49 pf each, poles near 60 mhz with 1/gm of the junctions
 
-* mirror units: mirror 20u/4u in two fingers, cascode 10u/1u
-* as/ps follow the kit's own finger formulas so the drain gets the shared strip
-xm1a N1 PGATE VDD VDD sg13_hv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* trim select rail
+xrsel VSEL VDD VSS rhigh w=0.5u l=40u
+xcsel VSEL VSS cap_cmim w=26u l=26u
+* about 130 kohm and 1 pf, a pole near 1.2 mhz: the selected pass switches' gates then carry no
+* supply ripple for the tree to mix with the string's; the drivers draw no static current
+
+* mirror units: mirror 10u/8u, cascode 10u/1u
+* the long mirror halves gm/id against 20u/4u of the same area, so a threshold difference moves a
+* unit's current half as much, and the loop gain with ln 24 stays near its first value
+xm1a N1 PGATE VDD VDD sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm1b VA PCAS N1 VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm2a N2 PGATE VDD VDD sg13_hv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* q1 branch, two more units: three times q2's current
+xm10a N10 PGATE VDD VDD sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm10b VA PCAS N10 VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm11a N11 PGATE VDD VDD sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm11b VA PCAS N11 VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm2a N2 PGATE VDD VDD sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm2b VB PCAS N2 VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * output branch, two units
-xm3a N3 PGATE VDD VDD sg13_hv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xm3a N3 PGATE VDD VDD sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm3b IOUT PCAS N3 VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm4a N4 PGATE VDD VDD sg13_hv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xm4a N4 PGATE VDD VDD sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm4b IOUT PCAS N4 VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * adc bias, two units
-xm5a N5 PGATE VDD VDD sg13_hv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xm5a N5 PGATE VDD VDD sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm5b IBIAS PCAS N5 VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm6a N6 PGATE VDD VDD sg13_hv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xm6a N6 PGATE VDD VDD sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm6b IBIAS PCAS N6 VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * block biases, one unit each
-xm7a N7 PGATE VDD VDD sg13_hv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xm7a N7 PGATE VDD VDD sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm7b BOTA PCAS N7 VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm8a N8 PGATE VDD VDD sg13_hv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xm8a N8 PGATE VDD VDD sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm8b BBUF1 PCAS N8 VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm9a N9 PGATE VDD VDD sg13_hv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xm9a N9 PGATE VDD VDD sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm9b BBUF2 PCAS N9 VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* q1, four devices
+* q1, four devices at three units of current, so delta-vbe is kt/q ln 24
 * self-heating off: each device dissipates under a microwatt, and the thermal node stalls the operating point
 xq1_1 VA VA VSS VSS npn13G2 Nx=1 selft=0
 xq1_2 VA VA VSS VSS npn13G2 Nx=1 selft=0
@@ -84,10 +98,11 @@ xq2_30 QB QB VSS VSS npn13G2 Nx=1 selft=0
 xq2_31 QB QB VSS VSS npn13G2 Nx=1 selft=0
 xq2_32 QB QB VSS VSS npn13G2 Nx=1 selft=0
 
-* r1: two rppd units and an rsil part for the tc of g
+* r1: three rppd units and an rsil part for the tc of g, 5.7 % of r1 to centre the slope error
 xr1a VB R1M VSS rppd w=2u l=40u
-xr1b R1M R1S VSS rppd w=2u l=40u
-xr1c R1S QB VSS rsil w=1u l=80u
+xr1b R1M R1N VSS rppd w=2u l=40u
+xr1d R1N R1S VSS rppd w=2u l=40u
+xr1c R1S QB VSS rsil w=1u l=133.5u
 
 * r2: twenty-one rppd units, same unit as r1
 xr2_1 R2B R2_20 VSS rppd w=2u l=40u

@@ -21,8 +21,8 @@ xmro2 KICK VSS NRO VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.2
 * copy of the diode pair, so kick gets a current that holds up to about 0.7 v
 
 * detector, a tenth of a mirror unit under the pcas cascode
-xmsa NSENSE PGATE VDD VDD sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* a tenth of the unit, so the injector holds the core near half its current until the loop takes over
+xmsa NSENSE PGATE VDD VDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* a tenth of the 10u/8u unit, so the injector holds the core near half its current until the loop takes over
 xmsb DET PCAS NSENSE VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * cascoded by pcas, so a core with its cascodes off reads as dead
 xmdet DET DET VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u

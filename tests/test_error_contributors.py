@@ -129,6 +129,8 @@ def test_detail_set_keeps_only_its_part():
 
 def test_groups_are_disjoint_and_cover_the_core():
     assert contributors.group_of("ptat_core", "xm1a") == "mirror_q"
+    assert contributors.group_of("ptat_core", "xm11a") == "mirror_q"
+    assert contributors.group_of("ptat_core", "xm10b") == "cascode"
     assert contributors.group_of("ptat_core", "xm7a") == "mirror_out"
     assert contributors.group_of("ptat_core", "xm2b") == "cascode"
     assert contributors.group_of("ptat_core", "xq2_17") == "npn"

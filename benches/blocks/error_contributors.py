@@ -49,9 +49,9 @@ def _ota(pattern):
 
 
 GROUPS = [
-    ("mirror_q", "core mirror units of Q1 and Q2 (xm1a, xm2a)", _core(r"xm[12]a")),
+    ("mirror_q", "core mirror units of Q1 and Q2 (xm1a, xm10a, xm11a, xm2a)", _core(r"xm(1|2|10|11)a")),
     ("mirror_out", "core output, IBIAS and bias units (xm3a to xm9a)", _core(r"xm[3-9]a")),
-    ("cascode", "core cascodes (xm1b to xm9b)", _core(r"xm\db")),
+    ("cascode", "core cascodes (xm1b to xm11b)", _core(r"xm\d+b")),
     ("npn", "npn13G2 (xq1_*, xq2_*)", _core(r"xq[12]_\d+")),
     ("resistor", "R1, R2 and the trim string (xr1*, xr2_*, xseg*)",
      lambda cell, name: (cell == "ptat_core" and re.fullmatch(r"xr1[a-z]|xr2_\d+", name) is not None)

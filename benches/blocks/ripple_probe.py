@@ -18,7 +18,7 @@ MARK_TOLERANCE = 0.25
 MIN_POINTS = 5
 
 # probe name, instance pattern, node positions, direction of positive current
-CORE_PROBES = [(f"m{unit}a", rf"xm{unit}a", (0,), "out") for unit in range(1, 10)]
+CORE_PROBES = [(f"m{unit}a", rf"xm{unit}a", (0,), "out") for unit in range(1, 12)]
 CORE_PROBES += [("q1", r"xq1_\d+", (0, 1), "in"), ("q2", r"xq2_\d+", (0, 1), "in")]
 OTA_PROBES = [("m1", r"XM1", (0,), "out"), ("m2", r"XM2", (0,), "out"), ("mt1", r"XMT1", (0,), "out")]
 

@@ -20,7 +20,7 @@ rtrim3 drive3 trim3 3k
 vtrim4 drive4 0 dc 0
 rtrim4 drive4 trim4 3k
 venb enb 0 dc 0
-x1 vdd 0 iout r2b vtap trim4 trim3 trim2 trim1 trim0 enb trim_mux
+x1 vdd 0 iout r2b vtap trim4 trim3 trim2 trim1 trim0 enb vdd trim_mux
 
 * bare copy of the string, no tree, as the reference for tap disturbance
 iref 0 ref31 dc 10u

@@ -32,7 +32,7 @@ Every stack of equal devices in series counts as one device of the summed length
 | XMB1..8 bias diode | 22u/10u, eight in series | takes BOTA, sets the sinks |
 | XMNP, XMPB PBIAS branch | 1.5u/10u, 5u/10u | about 1.2 uA, gate of the tail and PMOS cascodes |
 | XMNS, XMND1..2 NCAS branch | 6.6u/10u, 1.5u/10u two in series | low diode overdrive, so F1 and F2 stay clear of the input pair at every current |
-| XMNQ, XMPQ PCAS branch | 1.5u/10u, 2u/10u | PCAS about 1.32 V below VDD |
+| XMNQ, XMPQ PCAS branch | 1.5u/10u, 1u/20u | PCAS about 2.0 V below VDD at tt and 1.77 V at slow, so the 10u/8u core mirror units keep 0.6 V or more from source to drain |
 | XMEN | 1u/0.5u | power-down of BOTA |
 
 Every device carries the kit's mismatch (mm_ok is left at its default). The NCAS diode was a stack of four 1u/10u devices, which put F1 and F2 at 0.68 V at 27 C. At the fast corner the operating point then found a second state with about ten times the core current, in which NCAS rose to 3.1 V and drove the input pair into triode.
