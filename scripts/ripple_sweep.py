@@ -6,11 +6,12 @@ import datetime
 import math
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/caution_therm.toml"
-VALUES = ROOT / "build" / "signoff" / "caution_therm.sim.ripple" / "spec" / "values.csv"
+OUT = ROOT / "build" / "ripple_sweep"
 ROWS = {"ripple": "shift_c", "ripple_unfiltered": "shift_plain_c"}
 LIMIT_C = 0.25
 
@@ -61,14 +62,19 @@ def read_values(path):
     return figures
 
 
-def run_point(corner, vdd, fripple, signoff):
+def run_point(corner, vdd, fripple, signoff, cores=""):
+    # one run folder a point, so points can run side by side
+    out = OUT / f"{fripple:g}"
     command = [signoff, "sim", CONFIG, "ripple", "--corner", corner, "--samples", "0",
-               "--at", f"vdd={vdd:g}", "--at", f"fripple={fripple:g}"]
+               "--at", f"vdd={vdd:g}", "--at", f"fripple={fripple:g}", "--out", str(out)]
+    if cores:
+        command = ["taskset", "-c", cores] + command
     # signoff sim also exits non-zero on a point over the limit, so only missing figures fail here
-    VALUES.unlink(missing_ok=True)
+    values = out / "spec" / "values.csv"
+    values.unlink(missing_ok=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     try:
-        return read_values(VALUES)
+        return read_values(values)
     except SweepError as error:
         raise SweepError(f"{' '.join(command)} gave no figures ({error}):\n"
                          f"{result.stdout[-2000:]}{result.stderr[-2000:]}") from None
@@ -89,9 +95,8 @@ def table(corner, vdd, points, command, date):
         lines.append(f"| {format_frequency(fripple)} | {figures['shift_c']:.4f} | {figures['shift_plain_c']:.4f}"
                      f" | {verdict} |")
     if any(figures is None for _, figures in points):
-        lines += ["", "A point marked not measured gave no figure. Its signoff log under"
-                  " build/signoff/caution_therm.sim.ripple/ is overwritten by the next point, so the sweep's"
-                  " own output keeps the reason."]
+        lines += ["", "A point marked not measured gave no figure. Its signoff log is under"
+                  " build/ripple_sweep/, one folder a point, and the sweep's own output keeps the reason."]
     return "\n".join(lines) + "\n"
 
 
@@ -110,10 +115,12 @@ def main(argv=None):
     parser.add_argument("--high", type=float, default=1e9)
     parser.add_argument("--output", default=str(ROOT / "doc" / "ripple_sweep.md"))
     parser.add_argument("--signoff", default="signoff")
+    parser.add_argument("--jobs", type=int, default=1, help="points run side by side")
+    parser.add_argument("--cores", default="", help="taskset core list for every run")
     args = parser.parse_args(argv)
 
     command = (f"make ripple-sweep CORNER={args.corner} VDD={args.vdd:g}"
-               f" LOW={args.low:g} HIGH={args.high:g}")
+               f" LOW={args.low:g} HIGH={args.high:g}" + (f" JOBS={args.jobs}" if args.jobs > 1 else ""))
     try:
         targets = frequencies(args.low, args.high)
     except SweepError as error:
@@ -121,17 +128,20 @@ def main(argv=None):
         return 1
 
     # a point without a figure is kept in the table and fails the sweep at the end
-    points = []
-    for fripple in targets:
+    def measure(fripple):
         try:
-            figures = run_point(args.corner, args.vdd, fripple, args.signoff)
+            figures = run_point(args.corner, args.vdd, fripple, args.signoff, args.cores)
         except SweepError as error:
             print(f"ripple_sweep: {fripple:g} Hz: {error}", file=sys.stderr, flush=True)
-            points.append((fripple, None))
-            continue
+            return fripple, None
         print(f"{fripple:g} Hz: shift_c = {figures['shift_c']:.4g}, shift_plain_c = {figures['shift_plain_c']:.4g}",
               flush=True)
-        points.append((fripple, figures))
+        return fripple, figures
+
+    # highest frequencies first, they take longest
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        found = dict(pool.map(measure, sorted(targets, reverse=True)))
+    points = [(fripple, found[fripple]) for fripple in targets]
     Path(args.output).write_text(table(args.corner, args.vdd, points, command, datetime.date.today().isoformat()))
     return 1 if any(figures is None for _, figures in points) else 0
 
