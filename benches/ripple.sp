@@ -6,8 +6,8 @@ ripple: both sensors under 100 mv of supply ripple at fripple
 * averaging window: an even number of periods and at least 1 us, so each half holds whole periods
 * at every frequency (1 us alone splits 2.5 periods a half at 5 mhz); the rounding margin keeps
 * 1 us exactly at 10 mhz and above where f * 1 us is even
-* settle: 6 / (2 pi ugf) of the slow corner is 3.1 us, with 304 khz from loop_stability,
-* rounded up to whole steps of the grid below
+* settle: 6 / (2 pi ugf) of the slow corner is 3.3 us, with 286 khz from loop_stability, and
+* 3.6 us keeps a margin for the drawn core
 * baseline: ten periods, at least 0.1 us and at most the window, because the sensor sits at its
 * operating point until the ripple starts and each step of it costs as much as a step with ripple
 .param t_window={2 / fripple * max(1, floor(fripple * 1u / 2 + 0.999))}
