@@ -27,6 +27,12 @@ xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VPTAT IBIAS caution_therm
 xcload VPTAT 0 cap_cmim w=36.5u l=36.5u
 xadc IBIAS IBIAS 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* start of every operating point search, near the normal state at 27 c
+* without it one mismatch sample failed gmin, source and transient stepping at its final trim code
+.nodeset v(xdut.xcore.va)=0.70 v(xdut.xcore.vb)=0.70 v(xdut.xcore.qb)=0.62 v(xdut.inn)=0.70 v(xdut.inp)=0.70
+.nodeset v(xdut.pgate)={vdd-1.21} v(xdut.ctrl)={vdd-1.21} v(xdut.pcas)={vdd-2.0} v(xdut.bota)=1.19
+.nodeset v(xdut.tail)=1.38 v(vptat)=1.2
+
 .control
 * should gmin and source stepping fail, a 20 us transient at the supply's dc level looks for the
 * operating point, in 20 ns steps, as npn13G2 near zero current stopped longer ones

@@ -48,10 +48,10 @@ xcloadp VPTAT_PLAIN 0 cap_cmim w=36.5u l=36.5u
 xadcp IBIAS_PLAIN IBIAS_PLAIN 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * start of the operating point search, near the normal state of both sensors at every corner
-.nodeset v(xdut.xcore.va)=0.67 v(xdut.xcore.vb)=0.67 v(xdut.xcore.qb)=0.62 v(xdut.pgate)=2.3
-.nodeset v(xdut.ctrl)=2.3 v(xdut.pcas)=1.9 v(xdut.bota)=1.2 v(xdut.tail)=1.3 v(vptat)=1.19
-.nodeset v(xplain.xcore.va)=0.67 v(xplain.xcore.vb)=0.67 v(xplain.xcore.qb)=0.62 v(xplain.ctrl)=2.3
-.nodeset v(xplain.pcas)=1.9 v(xplain.bota)=1.2 v(xplain.tail)=1.3 v(vptat_plain)=1.19
+.nodeset v(xdut.xcore.va)=0.67 v(xdut.xcore.vb)=0.67 v(xdut.xcore.qb)=0.60 v(xdut.pgate)={vdd-1.21}
+.nodeset v(xdut.ctrl)={vdd-1.21} v(xdut.pcas)={vdd-2.0} v(xdut.bota)=1.2 v(xdut.tail)=1.3 v(vptat)=1.2
+.nodeset v(xplain.xcore.va)=0.67 v(xplain.xcore.vb)=0.67 v(xplain.xcore.qb)=0.60 v(xplain.ctrl)={vdd-1.21}
+.nodeset v(xplain.pcas)={vdd-2.0} v(xplain.bota)=1.2 v(xplain.tail)=1.3 v(vptat_plain)=1.2
 
 .options savecurrents=0
 .control
