@@ -104,3 +104,128 @@ revision. Figures are schematic and name the run that made them. Runs written as
        detector senses a branch cascoded by PCAS. The startup bench raises EN at a steady
        supply after a long low phase and reports the worse settling error of the two cases.
      - Row startup at every corner. Fixed and met in the whole sign-off run of 2026-12-25 06:58: the EN case settles to 0.0202 % at tt, 0.443 % at slow and 0.00702 % at fast 10 us after the edge, with PCAS at VDD at the end of the 2 ms low phase at every corner. The start-up cell has the PCAS port and injector, and its detector is cascoded by PCAS.
+
+Review of the first landing
+---------------------------
+
+The first landing was read as a design review (netlists, benches, the CI log of a clean clone
+and the pending list). Runs named ``CI`` below are the sign-off of ``.ci/run`` on a clean clone
+started at @CI_START@ (``signoff run signoff/caution_therm.toml``, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 26 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - R1
+     - Ripple at tt, 3.0 V, 100 MHz is met only because CQ's effect (about +0.5 C) balances the
+       junctions and loop amplifier (about -0.5 C). At fast, 3.0 V the balance fails (0.379 C at
+       100 MHz, 0.337 C at 1 GHz).
+     - high
+     - A diagnosis by device (doc/failures/ripple-attempts.md, "Diagnosis by device",
+       ``benches/blocks/ripple_probe.py``) found the balance is between the trim tap switch
+       tree, whose selected gates carried supply ripple (+0.48 C at fast), and Q1's junction,
+       fed from TAIL through the input gate capacitance and RFI (-0.10 C). CQ is needed for the
+       junction path. The trim select drivers now run from a filtered rail VSEL (rhigh and
+       1 pF in ptat_core), and TAIL has 1 pF to VSS in ptat_core.
+     - Row ripple at every corner, with each path small. @R1_STATE@ The sweep over frequency
+       at fast, 3.0 V is in doc/ripple_sweep.md.
+   * - R2
+     - sizing/filters.py asked 0 fF for CF and CFI while the plain sensor shifted 5.49 C at tt
+       and 1 GHz: the model missed the dominant couplings.
+     - high
+     - The model now reads node ripple measured by an AC run of both sensors
+       (``benches/blocks/ripple_ac.sp``, every corner at 3.0 and 3.5 V) and has one function a
+       path (junction, input pair, mirror gate, tap), printed beside the transistor shifts at
+       tt for 100 MHz and 1 GHz.
+     - ``make sizing`` prints the model, the sizing of CQ, CFI and CF and the area record
+       (doc/filter_area.md). The model over-predicts the filtered sensor by 1.6 to 2 times at
+       tt on the earlier core, because the filtered total was a difference of two paths.
+       CF is held by the loop's phase margin, not by ripple.
+   * - R3
+     - The error row missed by half its limit (worst 2.94, 3.02, 2.93 C), and no table said
+       which devices make the spread.
+     - high
+     - Contributor table by mismatch group (doc/error_contributors.md): the Q1 and Q2 mirror
+       units gave 63 % of the variance. Q1's branch now runs at three units of current
+       (delta-VBE kT/q ln 24, area ratio still 1:8), the mirror units are 10u/8u (half the
+       gm/ID at the same area), and the rsil share of R1 centres the nominal error.
+     - Row error at tt, slow and fast (30 samples). @R3_STATE@
+   * - R4
+     - doc/loop_ota.md described a tail capacitor and a note that were not in the netlist.
+     - low
+     - The page follows the committed netlist and its figures name their runs.
+     - Reading of doc/ against ip/. Mended.
+   * - R5
+     - CI took 65 minutes on a clean clone; the slow 1 GHz ripple deck is the critical path.
+     - medium
+     - The quiet baseline runs ten periods (0.1 us at 1 GHz) instead of a whole window. A run
+       with the step cap at 16 points a period in place of 25 gave the same figures to six
+       digits at fast, 100 MHz, so the solver's own step control sets the step with ripple on
+       and the settle time at the 1 GHz step is what remains.
+     - doc/run_time.md. @R5_STATE@
+   * - R7
+     - An operating point of the function bench converged only by ngspice's transient
+       fallback.
+     - medium
+     - In the first landing's design only tt sample 17 fell back (all seven trim-search
+       operating points), and a copy with a 60 us settling transient gave the same trim code
+       (25) and error (1.720709 C). On the new core tt sample 3 failed gmin, source and
+       transient stepping at its final code; the bench now starts every operating point from
+       nodesets near the normal state, and the sample converged directly (0.803 C, code 11).
+     - Row error. @R7_STATE@
+
+Review of the core change
+-------------------------
+
+The change of R3 and R1 (Q1's branch at three units, a larger CF at first, capacitors against
+ripple) was reviewed against the specification before it was built, by working cases in a
+copy of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 26 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - C1
+     - With CF at 56u x 56u (for the phase margin at ln 24) the restart after EN at slow
+       overshot, 2.40 % 10 us after the edge, and the startup bench stopped with timestep too
+       small.
+     - high
+     - Mirror units at 10u/8u halve the loop gain's rise, so CF is 30u x 30u; the PCAS diode
+       is 1u/20u for the units' headroom (doc/failures/restart-large-cf.md).
+     - Row startup at every corner. @C1_STATE@
+   * - C2
+     - Capacitors in trim_mux and loop_ota would reach the plain sensor and take away the
+       side-by-side comparison, against "every other block stays plain".
+     - medium
+     - The TAIL capacitor and the select rail filter sit in ptat_core's filter block, which
+       ptat_core_plain leaves out. trim_mux has a VSEL port, which caution_therm_plain ties
+       to VDD.
+     - Rows ripple and ripple_unfiltered. @C2_STATE@
+   * - C3
+     - The contributor script and the ripple probe missed the new units xm10 and xm11.
+     - low
+     - Both take them (tests/test_error_contributors.py).
+     - ``make test``. Mended.
+   * - C4
+     - Figures in doc/ divide by the old S_nom and describe the earlier core.
+     - low
+     - Each page says which core its figures are for, and the pages whose make targets were
+       run again carry the new figures.
+     - Reading of doc/. @C4_STATE@
+   * - C5
+     - At fast Q2's VBE is 0.46 V and at tt 0.62 V, below the npn13G2 model's stated 0.65 to
+       0.96 V. The change does not move Q2's current.
+     - low
+     - None in this revision. Q2's density is set by 32 devices at about 5 uA, and raising it
+       needs more core current or smaller emitters than the kit's npn13G2 with Nx=1.
+     - Listed in signoff/pending as npn_vbe_range.
