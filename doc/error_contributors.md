@@ -2,6 +2,8 @@
 
 The error row's spread is one slope error that pivots at the 27 C trim point. Over the 30 mismatch samples of the function bench, the errors at -40 C and 125 C are correlated at -1.00, so the spread at 125 C is the whole story. This page splits that spread into groups of devices. Each group is simulated with its own mismatch and every other device's mismatch switched off, over the same 30 seeds as the error row, and the group variances are compared with the run that has all mismatch on. All figures are from the schematic.
 
+The table is for the first landing's core, with Q1 and Q2 each fed by one 20u/4u mirror unit (delta-VBE kT/q ln 8). The present core answers it: Q1's branch runs at three units of current (kT/q ln 24, which scales every term that enters as a delta-VBE error by ln 8 / ln 24 = 0.65), the mirror units are 10u/8u (half the gm/ID at the same gate area, so the Q1 and Q2 and output unit terms fall by about half again), and a larger rsil share of R1 centres the nominal error. The table was not run again on the present core. `make contributors` runs it on the committed netlists, about 840 runs. The present core's error figures are in the README's results table.
+
 ## Results
 
 Sigma of the ideal-trim error at 125 C over seeds 1 to 30, code 16 (schematic):
