@@ -78,30 +78,30 @@ For comparison, a raw run at slow with the PCAS injector removed and the detecto
 
 ## Device voltages
 
-The run benches/blocks/startup_stress.sp (`python3 benches/blocks/run.py benches/blocks/startup_stress.sp --corner fast`, 3.6 V, 125 C, schematic) ramps the supply with EN high, holds EN low from 60 to 560 us and raises it again. It prints the largest gate-source and drain-source voltage of each device over the whole run, and prints no figures if the run stops early. It uses gear integration as the sign-off runs do: with the default trapezoidal rule the npn13G2 stopped the run at the falling EN edge, and the earlier deck then printed figures of the cut run.
+The run benches/blocks/startup_stress.sp (`python3 benches/blocks/run.py benches/blocks/startup_stress.sp --corner fast`, 3.6 V, 125 C, schematic, run on the present core) ramps the supply with EN high, holds EN low from 60 to 560 us and raises it again. It prints the largest gate-source and drain-source voltage of each device over the whole run, and prints no figures if the run stops early. It uses gear integration as the sign-off runs do: with the default trapezoidal rule the npn13G2 stopped the run at the falling EN edge, and the earlier deck then printed figures of the cut run.
 
 | Device | max abs Vgs (V) | max abs Vds (V) |
 | --- | --- | --- |
-| ENB inverter PMOS / NMOS | 3.600 / 3.600 | 3.600 / 3.600 |
-| reference switch xmref | 3.600 | 0.552 |
-| reference diodes xmrd1 / xmrd2 | 1.577 / 2.178 | 1.577 / 2.178 |
-| reference copy xmro1 / xmro2 | 1.577 / 2.470 | 1.843 / 2.142 |
-| detector xmsa / xmsb | 1.221 / 1.588 | 2.216 / 3.509 |
-| detector diode xmdet / kill xmkill | 0.840 / 0.840 | 0.840 / 2.200 |
-| PGATE injector top / bottom | 1.780 / 2.200 | 3.586 / 0.420 |
-| PCAS injector top / bottom | 2.090 / 2.200 | 3.587 / 0.247 |
-| limit xmlr / xmls / xmlc | 1.577 / 0.840 / 0.905 | 0.469 / 1.655 / 2.289 |
-| limit xmld / xmlp | 0.499 / 0.499 | 0.499 / 3.370 |
-| PGATE pull-up xmpoff | 3.600 | 1.221 |
-| KICK pull-down xmxoff | 3.600 | 2.200 |
-| loop_ota power-down XMEN | 3.600 | 1.741 |
-| out_buffer xswitch / xoff_out | 2.729 / 3.600 | 3.608 / 2.718 |
-| trim_mux first gates, PMOS (bits 0 to 3) / NMOS (bit 4) | 3.600 / 3.600 | 3.600 / 0.088 |
-| trim_mux first gates, NMOS (bits 0 to 3) / PMOS (bit 4) | under 0.01 | 3.600 to 3.610 / 3.600 |
-| trim_mux pass switches, highest select line above R2B | 3.432, above 3.3 V for 83 ns in all | |
+| ENB inverter PMOS / NMOS | 3.600 / 3.600 | 3.600 / 3.601 |
+| reference switch xmref | 3.600 | 0.551 |
+| reference diodes xmrd1 / xmrd2 | 1.558 / 2.177 | 1.558 / 2.177 |
+| reference copy xmro1 / xmro2 | 1.558 / 2.592 | 1.855 / 2.133 |
+| detector xmsa / xmsb | 1.806 / 1.597 | 3.029 / 3.482 |
+| detector diode xmdet / kill xmkill | 0.799 / 0.799 | 0.799 / 2.353 |
+| PGATE injector top / bottom | 1.900 / 2.353 | 3.586 / 0.453 |
+| PCAS injector top / bottom | 2.319 / 2.353 | 3.588 / 0.248 |
+| limit xmlr / xmls / xmlc | 1.558 / 0.799 / 0.899 | 0.431 / 1.651 / 2.280 |
+| limit xmld / xmlp | 0.498 / 0.498 | 0.498 / 3.542 |
+| PGATE pull-up xmpoff | 3.600 | 1.806 |
+| KICK pull-down xmxoff | 3.601 | 2.353 |
+| loop_ota power-down XMEN | 3.601 | 1.670 |
+| out_buffer xswitch / xoff_out | 3.039 / 3.601 | 3.612 / 3.029 |
+| trim_mux first gates, PMOS (bits 0 to 3) / NMOS (bit 4) | 3.601 / 3.600 | 3.600 / 0.076 |
+| trim_mux first gates, NMOS (bits 0 to 3) / PMOS (bit 4) | 0.002 / 0.002 | 3.663 / 3.602 |
+| trim_mux pass switches, highest select line above R2B | 3.258, never above 3.3 V (3.432 for 83 ns before the select rail) | |
 
-Gate-source voltage above 3.3 V is seen by the EN and TRIM input gates, by the power-down switches (xmref, xmpoff, xmxoff, XMEN, xoff_out) and, for 83 ns in the whole run, by the trim_mux pass switches. The pass switches' select lines are gated by ENB, so with EN low every select line is at VSS; when EN rises (and at power-up) the select lines reach VDD within nanoseconds while the string below them is still at VSS, which is what the 83 ns are. Without the gating the pass switches held 3.60 V for the whole EN-low phase. Every other gate of the start-up cell stays below 2.5 V. The stacked branches do not share the rail evenly when they are off. With EN low the upper devices of the injector stacks, the detector cascode and the buffer switch hold 3.5 to 3.6 V from drain to source, because leakage sets the middle node near one end. The limit output xmlp is a single device from VDD to PCAS and holds 3.37 V while the injector pulls PCAS down. The drain-source rating of these devices should be checked against the process specification.
+Gate-source voltage above 3.3 V is seen by the EN and TRIM input gates and by the power-down switches (xmref, xmpoff, xmxoff, XMEN, xoff_out). The pass switches' select lines are gated by ENB, so with EN low every select line is at VSS. Their drivers run from the select rail VSEL, which ptat_core filters with about 130 kohm and 1 pF, so when EN rises the select lines follow the rail's time constant while the string rises below them, and the highest line stays 3.258 V above R2B. Before the rail the lines reached VDD within nanoseconds and held 3.432 V for 83 ns, and without the ENB gating the pass switches held 3.60 V for the whole EN-low phase. Every other gate of the start-up cell stays below 2.6 V. The stacked branches do not share the rail evenly when they are off. With EN low the upper devices of the injector stacks, the detector cascode and the buffer switch hold 3.5 to 3.6 V from drain to source, because leakage sets the middle node near one end. The limit output xmlp is a single device from VDD to PCAS and holds 3.54 V while the injector pulls PCAS down. The drain-source rating of these devices should be checked against the process specification.
 
 ## Simulation notes
 
-The npn13G2 stopped runs with timestep too small near zero collector current, at the start of the ramp and shortly after the EN edge, at a 100 ns or 200 ns step limit. The bench holds steps to 50 ns. A failed operating point is not allowed to fall back to ngspice's transient operating point, and a run cut short or a measure that found nothing prints no figure.
+The npn13G2 stopped runs with timestep too small near zero collector current, at the start of the ramp and shortly after the EN edge, at a 100 ns or 200 ns step limit, and in the ramp case at 50 ns at -40 C with ff devices or 3.6 V (doc/failures/startup-cold-ramp-timestep.md). The bench holds the ramp case to 20 ns steps and the EN case to 50 ns. A failed operating point is not allowed to fall back to ngspice's transient operating point, and a run cut short or a measure that found nothing prints no figure.
