@@ -1,6 +1,6 @@
 # ptat_core
 
-ptat_core is the delta-VBE core. A cascoded sg13_hv PMOS mirror on PGATE and PCAS feeds Q1 (four npn13G2) from three units and Q2 (thirty-two npn13G2) through R1 from one unit, so Q1 runs at three times Q2's current density ratio on top of the 1:8 area ratio, and the loop amplifier that holds VA equal to VB sets
+ptat_core is the delta-VBE core. A cascoded sg13_hv PMOS mirror on PGATE and PCAS feeds Q1 (four npn13G2) from three units and Q2 (thirty-two npn13G2) through R1 from one unit, so Q1's current density is 24 times Q2's (three times the current on an eighth of the area), and the loop amplifier that holds VA equal to VB sets
 
     I_unit = NF (kT/q) ln 24 / R1
 
