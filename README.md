@@ -1,8 +1,8 @@
 # caution-therm
 
-caution-therm is a PTAT temperature sensor IP in IHP SG13G2 for the laser-driver and SerDes die of an optical transceiver. It gives a voltage VPTAT of about 3.95 mV/K (1.19 V at 27 C) to a neighbouring ADC, and a PTAT bias current IBIAS for the same ADC. It runs from 3.0 to 3.6 V over junction temperatures from -40 to 125 C.
+caution-therm is a PTAT temperature sensor IP in IHP SG13G2 for the laser-driver and SerDes die of an optical transceiver. It gives a voltage VPTAT of about 4.0 mV/K (1.20 V at 27 C) to a neighbouring ADC, and a PTAT bias current IBIAS for the same ADC. It runs from 3.0 to 3.6 V over junction temperatures from -40 to 125 C.
 
-Its main figure is a reading that holds within 0.25 C while 100 mV of supply ripple from 1 MHz to 1 GHz rides on its rail. A plain delta-VBE loop rectifies such ripple, because square-law devices and junctions turn gate-source and base-emitter ripple into a DC shift of current. caution-therm removes that shift with RC gate-source low-pass filters on the mirror gates (RF, CF) and on the loop amplifier inputs (RFI, CFI), and with capacitors across the two core junctions (CQ). A second top cell, caution_therm_plain, is the same sensor without them, and the ripple testbench runs both side by side.
+Its main figure is a reading that holds within 0.25 C while 100 mV of supply ripple from 1 MHz to 1 GHz rides on its rail. A plain delta-VBE loop rectifies such ripple, because square-law devices and junctions turn gate-source and base-emitter ripple into a DC shift of current. caution-therm removes that shift with RC gate-source low-pass filters on the mirror gates (RF, CF), on the loop amplifier inputs (RFI, CFI) and on the trim switches' select lines (a filtered select rail, VSEL), with a capacitor on the loop amplifier's input tail (CTAIL) and with capacitors across the two core junctions (CQ). All of them sit in ptat_core. A second top cell, caution_therm_plain, is the same sensor without them, and the ripple testbench runs both side by side.
 
 ## Block diagram
 
@@ -12,16 +12,17 @@ Its main figure is a reading that holds within 0.25 C while 100 mV of supply rip
   +-- startup ----- pulls PGATE and PCAS down until a cascoded branch conducts; makes ENB
   |
   +-- ptat_core --------------------------------------------------------+
-  |     cascoded PMOS mirror on PGATE/PCAS (sg13_hv_pmos)                |
-  |     Q1 (4 x npn13G2) | R1 + Q2 (32 x npn13G2)                       |
+  |     cascoded PMOS mirror on PGATE/PCAS (sg13_hv_pmos, 10u/8u units)  |
+  |     Q1 (4 x npn13G2, 3 units) | R1 + Q2 (32 x npn13G2, 1 unit)       |
   |     CQ on VA and VB                                                  |
   |     RF/CF gate filter  CTRL -> PGATE                                 |
-  |     RFI/CFI input filters  VA -> INN, VB -> INP (CFI to TAIL)        |
+  |     RFI/CFI input filters  VA -> INN, VB -> INP (CFI to TAIL), CTAIL |
+  |     select rail filter VDD -> VSEL                                   |
   |     output branch IOUT (2 units), IBIAS branch, bias branches        |
   +----------------------------------------------------------------------+
-        | INP INN TAIL              | CTRL           | IOUT    | R2B
-        v                           ^                v         ^
-     loop_ota (folded cascode) -----+            trim_mux -----+
+        | INP INN TAIL              | CTRL           | IOUT  | R2B | VSEL
+        v                           ^                v       ^     v
+     loop_ota (folded cascode) -----+            trim_mux -----+-----+
                                                  (32-tap string, 5-level tree)
                                                      | VTAP
                                                      v

@@ -34,7 +34,7 @@ Four copies of the project, each with one element of ptat_core changed, were run
 
 CQ alone makes the shift at fast and 100 MHz. At tt and 100 MHz the same copy without CQ shifted by -0.496 C (halves -0.495 and -0.498 C), against +0.0708 C with CQ in the whole sign-off run, so CQ adds a positive part of about 0.45 to 0.57 C that, at tt, nearly cancels a negative one of the junctions and the loop amplifier; at fast the balance is lost. cap_cmim is a linear capacitor in series with 55 mOhm in the kit's model, so CQ does not rectify by itself; it changes how the ripple divides between the junctions and the loop amplifier's inputs. The plan's reason for CQ is the 1 GHz case (design review finding 4), so CQ cannot simply go.
 
-## State
+## State before the diagnosis
 
 The ripple row is not met at fast and 3.0 V: 0.379 C at 100 MHz and 0.337 C at 1 GHz in the whole sign-off run of 2026-12-25 06:58; the other 22 points are 0.0027 to 0.121 C. Without CQ the copy gave 3.02 C at tt, 3.0 V and 1 GHz, so CQ cannot go. The row stays in signoff/pending. The probed runs below find the cause.
 
