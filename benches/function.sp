@@ -39,6 +39,10 @@ xadc IBIAS IBIAS 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 optran 1 1 1 20n 20u 0
 * reset restores the corner temperature, so every op of the search sets 27 c again
 option temp=27
+* the search's operating points take gmin at ten times the default: at slow, 27 c and one code a
+* mismatch sample failed every operating point method with the default; the sweep keeps the default,
+* because with 1e-11 its points jumped by a millivolt
+option gmin=1e-11
 let target_v = snom * 300.15
 set target = "$&target_v"
 
@@ -61,6 +65,7 @@ while $bit ge 1
   alterparam b0 = $&t0
   reset
   option temp=27
+  option gmin=1e-11
   op
   let vnow = v(vptat)
   if vnow le $target
@@ -88,6 +93,7 @@ if $candidate le 31
   alterparam b0 = $&t0
   reset
   option temp=27
+  option gmin=1e-11
   op
   let above_v = abs(v(vptat) - $target)
   set above = "$&above_v"
@@ -103,6 +109,7 @@ if $candidate le 31
   alterparam b0 = $&t0
   reset
   option temp=27
+  option gmin=1e-11
   op
   let below_v = abs(v(vptat) - $target)
   set below = "$&below_v"
@@ -122,6 +129,7 @@ alterparam b2 = $&t2
 alterparam b1 = $&t1
 alterparam b0 = $&t0
 reset
+option gmin=1e-12
 
 * sweep from -40 to 125 c in 1 c steps; index 67 is 27 c
 dc temp -40 125 1

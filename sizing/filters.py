@@ -55,20 +55,22 @@ MIRROR_MISMATCH = 0.02
 # core paths get half the row, the rest is left to the tap path
 CORE_BUDGET_C = 0.5 * RIPPLE_LIMIT_C
 
-# the loop's crossover at tt (doc/failures/loop_phase_margin.md) and the least ratio kept to the RFI pole
-LOOP_CROSSOVER_HZ = 335e3
+# the loop's crossover at tt (loop_stability bench, ci run of 2026-12-25 15:36) and the least ratio
+# kept to the rfi pole
+LOOP_CROSSOVER_HZ = 308e3
 INPUT_POLE_RATIO = 10.0
 
-# transistor shifts recorded from the ripple bench at tt and 3.0 V, schematic, 2026-12-25
-# signoff sim signoff/caution_therm.toml ripple --corner tt --at fripple=F --at vdd=3.0
-# the plain sensor's sign is that of its two half-window figures
+# transistor shifts recorded from the ripple bench at tt and 3.0 V, schematic, ci run of 2026-12-25 15:36
+# signoff run signoff/caution_therm.toml, the same as signoff sim ... ripple --corner tt --at fripple=F --at vdd=3.0
+# each sign is that of the two half-window figures
 RECORDED_C = {
-    1e8: {"filtered": +0.070756, "plain": -0.54498},
-    1e9: {"filtered": +0.095988, "plain": -5.4916},
+    1e8: {"filtered": -0.035239, "plain": +0.0356568},
+    1e9: {"filtered": -0.124565, "plain": -4.93927},
 }
 
-# loop phase margin at tt by CF, recorded (doc/failures/loop_phase_margin.md, doc/loop_ota.md)
-RECORDED_PHASE_MARGIN = {"20u x 20u": 48.7, "40u x 40u": 60.25}
+# loop phase margin at tt by CF, recorded with the 10u/8u mirror units (ci run for 30u x 30u,
+# signoff sim ... loop_stability --corner tt for 40u x 40u)
+RECORDED_PHASE_MARGIN = {"30u x 30u": 62.6, "40u x 40u": 68.1}
 PHASE_MARGIN_MIN_DEG = 50.0
 
 

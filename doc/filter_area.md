@@ -17,49 +17,49 @@ The mirror holds the junction currents, so the loop settles at a current whose d
 
 ## Prediction against the transistor level
 
-`python3 sizing/filters.py` (model) beside the ripple bench (`signoff sim signoff/caution_therm.toml ripple --corner tt --at fripple=F --at vdd=3.0`, run on 2026-12-25), tt, 3.0 V, schematic.
+`python3 sizing/filters.py` (model, present core) beside the ripple bench of the sign-off run of `.ci/run` on a clean clone started at 15:36 on 2026-12-25 (`signoff run signoff/caution_therm.toml`, the same deck as `signoff sim signoff/caution_therm.toml ripple --corner tt --at fripple=F --at vdd=3.0`), tt, 3.0 V, schematic.
 
 | Frequency | Sensor | Junction (C) | Tap (C) | Model (C) | Transistor (C) |
 | --- | --- | --- | --- | --- | --- |
-| 100 MHz | filtered | -0.102 | +0.244 | +0.142 | +0.071 |
-| 100 MHz | plain | -0.731 | +0.237 | -0.495 | -0.545 |
-| 1 GHz | filtered | -0.081 | +0.234 | +0.153 | +0.096 |
-| 1 GHz | plain | -5.727 | +0.235 | -5.492 | -5.492 |
+| 100 MHz | filtered | -0.026 | -0.001 | -0.027 | -0.035 |
+| 100 MHz | plain | -0.178 | +0.238 | +0.059 | +0.036 |
+| 1 GHz | filtered | -0.119 | -0.000 | -0.119 | -0.125 |
+| 1 GHz | plain | -5.151 | +0.237 | -4.914 | -4.939 |
 
-The input pair and mirror gate paths are under 0.001 C in every case. At 100 MHz the junction path agrees with the core path of the transient probe (-0.108 C), and the tap path is 27 % above the probe's 0.192 C. The filtered total is a difference of these two paths, so it comes out at twice the transistor figure at 100 MHz and 1.6 times at 1 GHz. The plain sensor, where the junction path dominates, is within 10 % at 100 MHz and within 0.1 % at 1 GHz. At fast and 3.0 V the model gives +0.425 C against +0.379 C from the probe at 100 MHz. The node ripple of the ac run matches the transient probe within 3 % on VA, QB, TAIL, IOUT, R2B and VTAP at tt and 100 MHz.
+The input pair and mirror gate paths are under 0.002 C in every case. With the select rail in ptat_core the filtered sensor's tap path is under 0.03 C at every corner, so its total is the junction path alone, and the model gives 0.77 and 0.95 times the transistor figure at 100 MHz and 1 GHz. The plain sensor keeps the tap path, and at 100 MHz its total is a difference of two paths (1.6 times the transistor figure). The worst case of the model, 0.140 C at slow, 3.0 V, stands beside 0.144 C from the ripple bench at slow, 3.0 V and 1 GHz in the same sign-off run. On the first landing's core the model gave twice the filtered transistor figure at 100 MHz, because there the filtered total was the difference of the junction and tap paths.
 
 ## Sizing
 
-Only the junction, input pair and mirror gate paths depend on these filters. They are judged together as a sum of magnitudes against half of the 0.25 C row, worst over the six runs and 1 MHz to 1 GHz. No credit is taken for the tap path's opposite sign, because the tap path comes from the string and its share changes over the corners. CF is held by the phase margin, CQ is sized without CFI, and CFI is then sized with that CQ.
+Only the junction, input pair and mirror gate paths depend on these filters. They are judged together as a sum of magnitudes against half of the 0.25 C row, worst over the six runs and 1 MHz to 1 GHz, which left the other half to the tap path before the select rail removed it. CF is held by the phase margin, CQ is sized without CFI, and CFI is then sized with that CQ.
 
 | Filter | Placed | Least from the model | What sets the placed value |
 | --- | --- | --- | --- |
-| CQ | 18 x 18 um | 19 x 19 um (0.112 C) | ripple, the junction path at slow and 3.0 V |
-| CFI | 12 x 12 um | none (0.112 C without it) | neither, because the input pair's own 5.67 pF sets the RFI pole near 10 MHz, about 30 times the 335 kHz crossover, with or without CFI |
-| CF | 40 x 40 um | none (0.098 C without it) | the loop's phase margin, 48.7 deg at 20 x 20 um and 60.25 deg at 40 x 40 um (tt), against a 50 deg limit |
+| CQ | 18 x 18 um | 19 x 19 um (0.117 C) | ripple, the junction path at slow and 3.0 V |
+| CFI | 12 x 12 um | none (0.117 C without it) | neither, because the input pair's own 5.69 pF sets the RFI pole near 10 MHz, about 32 times the 308 kHz crossover, with or without CFI |
+| CF | 30 x 30 um | none (0.120 C without it) | the loop's phase margin, 62.6 deg at 30 x 30 um and 68.1 deg at 40 x 40 um (tt) with the 10u/8u mirror units, against a 50 deg limit and a 60 deg aim |
 
-The placed CQ is one micrometre short of the least side (0.128 C at slow and 3.0 V against the 0.125 C budget). CFI is not needed by the model, and taking it out would have to be checked against the phase margin, since the input filters cost 3 to 4 deg. CF is larger than ripple needs and is held by stability.
+The placed CQ is one micrometre short of the least side for the half-row budget (0.139 C at slow and 3.0 V against 0.125 C). It meets the row itself, 0.144 C at slow, 3.0 V and 1 GHz in the transistor run, and it was left at 18 x 18 um in this revision. CFI is not needed by the model, and taking it out would have to be checked against the phase margin. CF is larger than ripple needs and is held by stability.
 
 ## Area table
 
-Worst shift over the six runs and 1 MHz to 1 GHz, one filter scaled at a time with the others as placed (`python3 sizing/filters.py`, model from the schematic ac runs). The run that gives the worst figure is in parentheses.
+Worst shift over the six runs and 1 MHz to 1 GHz, one filter scaled at a time with the others as placed (`python3 sizing/filters.py`, model from the schematic ac runs of the present core). The run that gives the worst figure is in parentheses.
 
 | Filter | Scale | Capacitance each | Area, all units | Core paths, worst | Total with tap, worst |
 | --- | --- | --- | --- | --- | --- |
-| CQ | 0.50 | 243 fF | 324 um^2 | 0.269 C (slow, 3.0 V) | +0.324 C (fast, 3.0 V) |
-| CQ | 0.75 | 364 fF | 486 um^2 | 0.179 C (slow, 3.0 V) | +0.389 C (fast, 3.0 V) |
-| CQ | 1.00 | 486 fF | 648 um^2 | 0.128 C (slow, 3.0 V) | +0.425 C (fast, 3.0 V) |
-| CQ | 1.50 | 729 fF | 972 um^2 | 0.074 C (slow, 3.0 V) | +0.460 C (fast, 3.0 V) |
-| CQ | 2.00 | 972 fF | 1296 um^2 | 0.049 C (slow, 3.0 V) | +0.476 C (fast, 3.0 V) |
-| CFI | 0.50 | 108 fF | 144 um^2 | 0.128 C (slow, 3.0 V) | +0.425 C (fast, 3.0 V) |
-| CFI | 0.75 | 162 fF | 216 um^2 | 0.128 C (slow, 3.0 V) | +0.425 C (fast, 3.0 V) |
-| CFI | 1.00 | 216 fF | 288 um^2 | 0.128 C (slow, 3.0 V) | +0.425 C (fast, 3.0 V) |
-| CFI | 1.50 | 324 fF | 432 um^2 | 0.127 C (slow, 3.0 V) | +0.425 C (fast, 3.0 V) |
-| CFI | 2.00 | 432 fF | 576 um^2 | 0.127 C (slow, 3.0 V) | +0.426 C (fast, 3.0 V) |
-| CF | 0.50 | 1200 fF | 800 um^2 | 0.122 C (slow, 3.0 V) | +0.426 C (fast, 3.0 V) |
-| CF | 0.75 | 1800 fF | 1200 um^2 | 0.125 C (slow, 3.0 V) | +0.426 C (fast, 3.0 V) |
-| CF | 1.00 | 2400 fF | 1600 um^2 | 0.128 C (slow, 3.0 V) | +0.425 C (fast, 3.0 V) |
-| CF | 1.50 | 3600 fF | 2400 um^2 | 0.131 C (slow, 3.0 V) | +0.424 C (fast, 3.0 V) |
-| CF | 2.00 | 4800 fF | 3200 um^2 | 0.134 C (slow, 3.0 V) | +0.423 C (fast, 3.0 V) |
+| CQ | 0.50 | 243 fF | 324 um^2 | 0.371 C (slow, 3.0 V) | -0.371 C (slow, 3.0 V) |
+| CQ | 0.75 | 364 fF | 486 um^2 | 0.215 C (slow, 3.0 V) | -0.216 C (slow, 3.0 V) |
+| CQ | 1.00 | 486 fF | 648 um^2 | 0.139 C (slow, 3.0 V) | -0.140 C (slow, 3.0 V) |
+| CQ | 1.50 | 729 fF | 972 um^2 | 0.071 C (slow, 3.0 V) | -0.072 C (slow, 3.0 V) |
+| CQ | 2.00 | 972 fF | 1296 um^2 | 0.043 C (slow, 3.0 V) | -0.043 C (slow, 3.0 V) |
+| CFI | 0.50 | 108 fF | 144 um^2 | 0.139 C (slow, 3.0 V) | -0.140 C (slow, 3.0 V) |
+| CFI | 0.75 | 162 fF | 216 um^2 | 0.139 C (slow, 3.0 V) | -0.140 C (slow, 3.0 V) |
+| CFI | 1.00 | 216 fF | 288 um^2 | 0.139 C (slow, 3.0 V) | -0.140 C (slow, 3.0 V) |
+| CFI | 1.50 | 324 fF | 432 um^2 | 0.139 C (slow, 3.0 V) | -0.140 C (slow, 3.0 V) |
+| CFI | 2.00 | 432 fF | 576 um^2 | 0.139 C (slow, 3.0 V) | -0.140 C (slow, 3.0 V) |
+| CF | 0.50 | 675 fF | 450 um^2 | 0.141 C (slow, 3.0 V) | -0.141 C (slow, 3.0 V) |
+| CF | 0.75 | 1012 fF | 675 um^2 | 0.140 C (slow, 3.0 V) | -0.140 C (slow, 3.0 V) |
+| CF | 1.00 | 1350 fF | 900 um^2 | 0.139 C (slow, 3.0 V) | -0.140 C (slow, 3.0 V) |
+| CF | 1.50 | 2025 fF | 1350 um^2 | 0.138 C (slow, 3.0 V) | -0.139 C (slow, 3.0 V) |
+| CF | 2.00 | 2700 fF | 1800 um^2 | 0.138 C (slow, 3.0 V) | -0.138 C (slow, 3.0 V) |
 
-A larger CQ moves the signed total away from zero, because it removes the junction path that partly cancels the tap path. The string capacitors on IOUT and R2B, not these filters, are the way to reduce the tap path, which alone gives 0.50 C at fast and 3.0 V in the model. The transistor figures were run at tt and 3.0 V only.
+On the present core the tap path is small at every corner, so the signed total follows the core paths, and CQ is the only filter whose area moves the worst shift.
