@@ -1,21 +1,25 @@
 # Run time of the sign-off
 
-The plan's review (design review finding 10) asked for the CPU time of the longest run, a ripple run at 1 GHz with both sensors, to be measured and the ripple bench to be given its minutes.
+The critical path of `.ci/run` is the ripple bench at 1 GHz at the slow corner: both sensors in one deck, one ngspice thread, 0.1 us of quiet baseline, 3.6 us of settling and a 1 us window, each at the step that the ripple sets.
 
-## One 1 GHz ripple run
+## Clean-clone runs
 
-`signoff sim signoff/caution_therm.toml ripple --corner tt --samples 0 --at fripple=1e9 --at vdd=3.0`, schematic, both sensors in one deck, one ngspice thread (`set num_threads=1` from signoff's start-up file), with seven other single-thread runs on the machine's eight cores at the same time:
+Both runs are `.ci/run` in a fresh clone with an empty HOME on this machine's eight cores, with the present core. The first of them (run 1) held the function bench's earlier operating point settings and failed on one slow mismatch sample (design review R7); the second (run 2) is the run that the README's figures come from. During run 1 the crossing run (`make crossings CORES=3,6`) shared two of the cores for its first half hour, and a one-core test of the start-up crossing the next 13 minutes; run 2 had the machine to itself.
 
-| Start | End | Wall time | Core-minutes |
-| --- | --- | --- | --- |
-| 05:38:53 | 05:57:01 | 18 min 8 s | 18.1 |
+| Run | Started | .ci/run | signoff run | Slow 1 GHz 3.0 V deck | Deck started after the sign-off began |
+| --- | --- | --- | --- | --- | --- |
+| 1 | 15:36 | 3249 s (54.2 min) | 3143 s | 44.0 min (15:46 to 16:30) | 7.5 min |
+| 2 | @CI2_START@ | @CI2_TOTAL@ | @CI2_SPEC@ | @CI2_DECK@ | @CI2_DELAY@ |
 
-The same run at the slow corner (-40 C, ss, 3.0 V), started at the same time, ran from 05:38:53 to 06:10:30, 31 min 37 s.
+Before the sign-off, `make -j 8 sizing` (the gm/ID sweeps and the six ac runs of the rectification model) and the tests take about 2 minutes.
 
-The run time is the deck's ngspice run, read from the run folder's file times (run.sp written, ripple.txt and run.log last written). The post-processing took under a second. The transient is 5.6 us long (1 us quiet baseline, 3.6 us settling, a 1 us window, one grid step) with a step of at most 40 ps, so it takes at least 140,000 time points, about 8 ms each.
+## What was changed for time
 
-The ripple bench is given minutes = 75 in signoff/caution_therm.toml, a little over twice the slow run, for the 3.5 V runs and a fully loaded machine.
+- The quiet baseline runs ten periods, at least 0.1 us and at most the window, in place of a whole 1 us window. Before the ripple starts the sensor sits at its operating point, yet each step cost as much as a step with ripple. This took 0.9 us off the 5.6 us run at 100 MHz and 1 GHz.
+- A copy of the bench with the step cap at 16 points a period in place of 25 gave the same figures to six digits at fast, 3.0 V and 100 MHz (`signoff sim signoff/caution_therm.toml ripple --corner fast --at fripple=1e8 --at vdd=3.0` in both copies, schematic). With ripple on, the solver's own step control sets a step below the cap, so a coarser cap saves nothing.
+- The settling time stays at 6 / (2 pi UGF) of the slow corner, 3.3 us with the loop's 286 kHz, kept at 3.6 us. A faster loop is the lever left. The loop's crossover is held near 300 kHz by CF and the phase margin.
+- The ripple bench is listed first in signoff/caution_therm.toml, because its 1 GHz decks are the longest runs.
 
-## The whole sign-off
+## State
 
-The ripple row alone runs 24 decks: 4 frequencies, 2 supplies and 3 corners. The six 1 GHz decks take 18 to 32 core-minutes each, the 100 MHz decks about 3 (2 min 41 s measured for one), and the 10 MHz and 1 MHz decks under a minute each, about 170 core-minutes in all. The error row runs the function bench 90 times (30 samples at 3 corners), about half a core-minute each (31 s for the function run at tt). The startup bench takes about 3.5 core-minutes a corner (3 min 23 s at slow). signoff spreads the runs over all cores, so on eight cores the whole run is bounded by the slowest 1 GHz deck and takes roughly 45 minutes (an estimate from these runs), above the 30 minutes that CI aims at. The whole sign-off run of 2026-12-25 06:58 (`signoff run signoff/caution_therm.toml`, schematic) took 4080 s, 68 minutes, on eight cores that other runs shared for part of the time; its slow 1 GHz decks ran from 07:09 to 07:58 (3.5 V) and 08:07 (3.0 V).
+Neither run met the 45 minutes asked of this revision, and both are above the 30 minutes that the specification aims at. The slow 1 GHz deck alone takes 44 minutes on a loaded machine. The drawn core will add extracted capacitance to the same deck. The miss is listed in signoff/pending as ci_time.
