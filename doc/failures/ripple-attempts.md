@@ -200,3 +200,9 @@ The select lines were checked with benches/blocks/startup_stress.sp, which now a
 ### Choice
 
 B2 is the recommended change: the select rail in trim_mux and 1 pF on TAIL in loop_ota, without the string capacitors. The startup bench's ramp case needs its largest step cut to 25 ns before the row can be measured with any of these changes. None of this has been through the whole sign-off run, and the change is not yet in ip/.
+
+## Design change and state
+
+The change that was built differs from the choice above in where the parts sit, after a review of the change: the select rail's resistor and capacitor (xrsel, xcsel) and the 1 pF TAIL capacitor (xctail) are in ptat_core's filter block, trim_mux takes VSEL as a port, and the plain sensor ties its VSEL to VDD and has no TAIL capacitor, so it keeps both paths for the side-by-side comparison. The core itself changed at the same time (Q1's branch at three units of current, 10u/8u mirror units, CF 30u x 30u; doc/error_contributors.md and doc/failures/restart-large-cf.md).
+
+The ripple row is met at every point in the sign-off run of `.ci/run` on a clean clone (schematic; the figures per point are in the README). The worst points are 0.144 C at slow, 3.0 V, 1 GHz, 0.125 C at tt, 3.0 V, 1 GHz and 0.108 C at fast, 3.5 V, 1 GHz, and each is the core junction path alone, with the same sign at every corner. The sweep at fast and 3.0 V between the row's frequencies peaks at 0.107 C at 1 GHz (doc/ripple_sweep.md). The largest remaining term is Q1's base-emitter ripple, fed from TAIL through the input pair's gate capacitance and RFI; a larger CTAIL or CQ lowers it (doc/filter_area.md).
