@@ -77,9 +77,10 @@ revision. Figures are schematic and name the run that made them. Runs written as
      - medium
      - Buffer input range 0.85 to 1.75 V at 3.0 V.
      - Buffer DC bench over 0.85 to 1.75 V at the slow corner and at 125 C with 3.0 V
-       (``benches/blocks/out_buffer_dc.sp``). Met: the offset moves by less than 3 uV over 0.85 to 1.75 V and the tail keeps at least 0.47 V (doc/out_buffer.md; run before the tail and tap capacitors were added, which do not change the DC operating point). The crossing run at ss, 125 C,
-       3.0 V and codes 0 and 31 waits for the corner crossings (pending row
-       corner_crossings).
+       (``benches/blocks/out_buffer_dc.sp``). Met: the offset moves by less than 3 uV over 0.85 to 1.75 V and the tail keeps at least 0.47 V (doc/out_buffer.md; run before the tail and tap capacitors were added, which do not change the DC operating point). The crossing run on the present core
+       (doc/corner_crossings.md, ``make crossings``) puts VPTAT at 0.864 to 1.709 V over codes 0 and 31 and
+       the eight crossings, with the buffer offset within 0.030 mV, the tail keeping at least 0.709 V and the
+       buffer's phase margin at least 72 deg.
    * - 9
      - Devices rated for 3.3 V see the 3.6 V rail with EN low in the ENB inverter, the
        start-up reference, the TRIM drivers, the injector and the buffer output.

@@ -50,12 +50,12 @@ The block figures come from benches/blocks/loop_ota_dc.sp and benches/blocks/ota
 | systematic offset | -0.081 mV | loop_ota_dc, tt |
 | offset sigma (limit 0.2 mV) | 0.278 mV | ota_offset, tt, seeds 1 to 30 |
 | offset mean, worst | 0.069 mV, 0.481 mV | ota_offset, tt, seeds 1 to 30 |
-| loop phase margin | 60.25 deg | loop_stability, tt |
-| loop phase margin | 61.50 deg | loop_stability, slow |
-| loop phase margin | 59.81 deg | loop_stability, fast |
+| loop phase margin, crossover | 62.62 deg, 308 kHz | loop_stability, tt |
+| loop phase margin, crossover | 63.05 deg, 286 kHz | loop_stability, slow |
+| loop phase margin, crossover | 62.93 deg, 312 kHz | loop_stability, fast |
 
-The loop figures are for the committed core (CF cap_cmim 40u x 40u, CQ 18u x 18u, no tail capacitor) from the whole sign-off run of 2026-12-25 06:58 (`signoff run signoff/caution_therm.toml`, schematic). With the first CF of 20u x 20u the loop gave 48.7 deg at tt and 48.8 deg at slow (doc/failures/loop_phase_margin.md). A 1 pF tail capacitor and a larger CQ were tried against 1 GHz ripple and taken out again (doc/failures/ripple-attempts.md, attempt 1). The offset misses its limit and stands in signoff/pending as ota_offset. With mismatch on every device, the earlier OTA (mirror 4u/7u) gave 0.238 mV over the same 30 seeds, so the input pair and sinks need more area or the sinks less gm.
+The loop figures are for the present core (Q1's branch at three 10u/8u units, CF cap_cmim 30u x 30u, CQ 18u x 18u, CTAIL 1 pF in ptat_core) from the sign-off of `.ci/run` on a clean clone (`signoff run signoff/caution_therm.toml`, schematic, 2026-12-25). The block figures above were measured on the first landing's netlist, whose amplifier differs only in the PCAS diode (2u/10u then, 1u/20u now). With the first CF of 20u x 20u and the first core the loop gave 48.7 deg at tt and 48.8 deg at slow (doc/failures/loop_phase_margin.md). A 1 pF tail capacitor in the amplifier and a larger CQ were tried against 1 GHz ripple on the first core and taken out again (doc/failures/ripple-attempts.md, attempt 1); the tail capacitor now sits in ptat_core as CTAIL. The offset is 0.278 mV sigma against the plan's 0.2 mV, which was set for a delta-VBE of kT/q ln 8; with ln 24 it costs about 0.33 C at 125 C, within the 0.36 C that the error budget gives it (design review finding 2). With mismatch on every device, the earlier OTA (mirror 4u/7u) gave 0.238 mV over the same 30 seeds, so the input pair and sinks need more area or the sinks less gm.
 
 ## Input filter pole
 
-At tt RFI is 2.62 kOhm, R1 10.97 kOhm and CFI 0.218 pF. The input device's gate-source capacitance is 2.42 pF, but its well is TAIL, so the gate-bulk part also returns to TAIL and the gate's whole capacitance is 5.19 pF. The pole is 4.4 MHz counting Cgs alone and 2.2 MHz counting the whole gate.
+At tt RFI is 2.62 kOhm, R1 16.5 kOhm with the present core (10.97 kOhm before) and CFI 0.218 pF. The input device's gate-source capacitance is 2.42 pF, but its well is TAIL, so the gate-bulk part also returns to TAIL and the gate's whole capacitance is 5.19 pF. With the plan's formula, 1/(2 pi (RFI + R1)(CFI + Cgs)), the pole is 3.15 MHz counting Cgs alone and about 1.5 MHz counting the whole gate (estimates from these values), 10.2 and 5.0 times the 308 kHz crossover at tt. The rectification model's ac runs see the input node's pole near 10 MHz, because only VB's side carries R1 and the differential drive halves the gate capacitance that each side sees (doc/filter_area.md).
