@@ -58,4 +58,4 @@ The loop figures are for the present core (Q1's branch at three 10u/8u units, CF
 
 ## Input filter pole
 
-At tt RFI is 2.62 kOhm, R1 16.5 kOhm with the present core (10.97 kOhm before) and CFI 0.218 pF. The input device's gate-source capacitance is 2.42 pF, but its well is TAIL, so the gate-bulk part also returns to TAIL and the gate's whole capacitance is 5.19 pF. With the plan's formula, 1/(2 pi (RFI + R1)(CFI + Cgs)), the pole is 3.15 MHz counting Cgs alone and about 1.5 MHz counting the whole gate (estimates from these values), 10.2 and 5.0 times the 308 kHz crossover at tt. The rectification model's ac runs see the input node's pole near 10 MHz, because only VB's side carries R1 and the differential drive halves the gate capacitance that each side sees (doc/filter_area.md).
+At tt RFI is 2.62 kOhm, R1 16.5 kOhm with the present core (10.97 kOhm before) and CFI 0.218 pF. The input device's gate-source capacitance is 2.42 pF, but its well is TAIL, so the gate-bulk part also returns to TAIL and the gate's whole capacitance is 5.19 pF. With the plan's formula, 1/(2 pi (RFI + R1)(CFI + Cgs)), the pole is 3.15 MHz counting Cgs alone and about 1.5 MHz counting the whole gate (estimates from these values), 10.2 and 5.0 times the 308 kHz crossover at tt.
