@@ -71,7 +71,16 @@ The tests:
 
     make test
 
-`make bench BENCH=ripple CORNER=slow` runs one testbench at one corner, `make sizing` rebuilds the gm/ID tables from kit sweeps and prints every sizing calculation, and `make signoff` runs the whole sign-off.
+`make bench BENCH=ripple CORNER=slow` runs one testbench at one corner, `make sizing` rebuilds the gm/ID tables from kit sweeps, runs the ac decks of the rectification model and prints every sizing calculation, and `make signoff` runs the whole sign-off.
+
+Runs outside CI, each recorded in doc/ with its command:
+
+| Target | Run | Record |
+| --- | --- | --- |
+| `make ripple-sweep CORNER=fast VDD=3.0 JOBS=3` | the ripple bench at 1, 2 and 5 points a decade from 1 MHz to 1 GHz | doc/ripple_sweep.md |
+| `make crossings CORES=3,6` | every block's shortest bench at the corner crossings | doc/corner_crossings.md |
+| `make noise-contributors` | output noise by device at tt and fast | doc/noise.md |
+| `make contributors` | error spread at 125 C by mismatch group, 30 seeds at tt and fast | doc/error_contributors.md |
 
 ## Required tools
 
@@ -86,7 +95,7 @@ The tests:
 | ip/ | one hand-written SPICE subcircuit per block, and the top cells caution_therm and caution_therm_plain |
 | benches/ | the sign-off testbenches and their post-processing, benches/blocks/ the block testbenches |
 | sizing/ | gm/ID table sweeps and the sizing scripts |
-| scripts/ | the generator of ptat_core_plain |
+| scripts/ | the generator of ptat_core_plain and the ripple sweep |
 | signoff/ | the sign-off configuration, the equal copy of the locked limits, and the pending list |
 | doc/ | block pages, the design review table and notes on each design failure |
-| tests/ | tests of the project's own measurement code, with their inputs in tests/cases/ |
+| tests/ | tests of the project's own measurement code, with their inputs in tests/cases/, and the planted fault in tests/faults/ |
