@@ -24,7 +24,7 @@ revision. Figures are schematic and name the run that made them. Runs written as
      - Q1 is four and Q2 thirty-two devices (2.6 % slope sigma). TRIM is a 5-bit slope trim
        of about 0.45 % steps, chosen at 27 C, and the residual offset is removed.
      - Row error (30 samples at tt, slow and fast) and the function bench's trim_code.
-       @ROW1_STATE@
+       Met in the sign-off of ``.ci/run`` on a clean clone started at 16:55 on 2026-12-25 (finding R3): the worst of 30 samples is 1.08 C at tt, 1.18 C at slow and 1.14 C at fast.
    * - 2
      - A slope trim turns the loop OTA's offset into slope error, 1.8 C at 125 C for each mV.
      - high
@@ -47,7 +47,7 @@ revision. Figures are schematic and name the run that made them. Runs written as
      - high
      - CQ from VA and from VB to VSS in ptat_core only.
      - Row ripple at every corner and supply, with ripple_unfiltered beside it.
-       @ROW4_STATE@
+       Met at every point in the same run (finding R1): the worst filtered point is 0.144 C (slow, 3.0 V, 1 GHz), each point the junction path alone, while the plain sensor shifts up to 6.86 C. CQ is needed for the junction path (without it the first core shifted 3.02 C at tt and 1 GHz).
    * - 5
      - Ripple row at any frequency. The rectified shift reaches VPTAT through the closed
        loop, so a short average captures only part of it.
@@ -70,7 +70,7 @@ revision. Figures are schematic and name the run that made them. Runs written as
      - medium
      - RFI is rppd, and the pole stays at least eight times above the loop's unity-gain
        frequency at tt.
-     - Row loop_phase_margin at every corner. @ROW7_STATE@ With the core change R1 is 16.5 kOhm, and the RFI/CFI pole is 3.15 MHz counting gate-source capacitance alone (10.2 times the 308 kHz crossover at tt) and about 1.5 MHz counting the input device's whole gate capacitance (5.0 times, estimates); listed in signoff/pending as input_filter_pole.
+     - Row loop_phase_margin at every corner. Met in the same run: 62.62 deg at tt, 63.05 deg at slow, 62.93 deg at fast. With the core change R1 is 16.5 kOhm, and the RFI/CFI pole is 3.15 MHz counting gate-source capacitance alone (10.2 times the 308 kHz crossover at tt) and about 1.5 MHz counting the input device's whole gate capacitance (5.0 times, estimates); listed in signoff/pending as input_filter_pole.
    * - 8
      - Function sweep to 125 C at 3.0 V reaches 1.70 V at the top code, above a 1.6 V
        buffer input range.
@@ -111,7 +111,7 @@ Review of the first landing
 
 The first landing was read as a design review (netlists, benches, the CI log of a clean clone
 and the pending list). Runs named ``CI`` below are the sign-off of ``.ci/run`` on a clean clone
-started at @CI_START@ (``signoff run signoff/caution_therm.toml``, schematic).
+started at 16:55 on 2026-12-25 (``signoff run signoff/caution_therm.toml``, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +133,7 @@ started at @CI_START@ (``signoff run signoff/caution_therm.toml``, schematic).
        fed from TAIL through the input gate capacitance and RFI (-0.10 C). CQ is needed for the
        junction path. The trim select drivers now run from a filtered rail VSEL (rhigh and
        1 pF in ptat_core), and TAIL has 1 pF to VSS in ptat_core.
-     - Row ripple at every corner, with each path small. @R1_STATE@ The sweep over frequency
+     - Row ripple at every corner, with each path small. Met at all 24 points in CI, worst 0.144 C (slow, 3.0 V, 1 GHz). The sweep over frequency
        at fast, 3.0 V is in doc/ripple_sweep.md.
    * - R2
      - sizing/filters.py asked 0 fF for CF and CFI while the plain sensor shifted 5.49 C at tt
@@ -155,7 +155,7 @@ started at @CI_START@ (``signoff run signoff/caution_therm.toml``, schematic).
        units gave 63 % of the variance. Q1's branch now runs at three units of current
        (delta-VBE kT/q ln 24, area ratio still 1:8), the mirror units are 10u/8u (half the
        gm/ID at the same area), and the rsil share of R1 centres the nominal error.
-     - Row error at tt, slow and fast (30 samples). @R3_STATE@
+     - Row error at tt, slow and fast (30 samples). Met in CI: the worst sample is 1.08 C at tt, 1.18 C at slow and 1.14 C at fast, with nominal errors of 0.0975, 0.323 and 0.162 C. The contributor table was not run again on the present core.
    * - R4
      - doc/loop_ota.md described a tail capacitor and a note that were not in the netlist.
      - low
@@ -168,7 +168,7 @@ started at @CI_START@ (``signoff run signoff/caution_therm.toml``, schematic).
        with the step cap at 16 points a period in place of 25 gave the same figures to six
        digits at fast, 100 MHz, so the solver's own step control sets the step with ripple on
        and the settle time at the 1 GHz step is what remains.
-     - doc/run_time.md. @R5_STATE@
+     - doc/run_time.md. Not met: 46.8 minutes for the whole ``.ci/run`` in CI, above the 45 minutes asked and the 30-minute aim; the slow 1 GHz deck takes 38 minutes and starts after the function samples. Listed in signoff/pending as ci_time.
    * - R7
      - An operating point of the function bench converged only by ngspice's transient
        fallback.
@@ -178,7 +178,7 @@ started at @CI_START@ (``signoff run signoff/caution_therm.toml``, schematic).
        (25) and error (1.720709 C). On the new core tt sample 3 failed gmin, source and
        transient stepping at its final code; the bench now starts every operating point from
        nodesets near the normal state, and the sample converged directly (0.803 C, code 11).
-     - Row error. @R7_STATE@
+     - Row error. Met in CI: all 90 samples gave a value; one (slow sample 27) still converged through the transient fallback, with the same figure as in the run before the change.
 
 Review of the core change
 -------------------------
@@ -203,7 +203,7 @@ copy of the project.
      - high
      - Mirror units at 10u/8u halve the loop gain's rise, so CF is 30u x 30u; the PCAS diode
        is 1u/20u for the units' headroom (doc/failures/restart-large-cf.md).
-     - Row startup at every corner. @C1_STATE@
+     - Row startup at every corner. Met in CI: 0.0197 % at tt, 0.159 % at slow, 0.00925 % at fast, and 62.6 to 63.1 deg of loop margin. The crossing ss, -40 C, 3.6 V stops numerically in the EN case (signoff/pending, crossing_restart_ss_cold).
    * - C2
      - Capacitors in trim_mux and loop_ota would reach the plain sensor and take away the
        side-by-side comparison, against "every other block stays plain".
@@ -211,7 +211,7 @@ copy of the project.
      - The TAIL capacitor and the select rail filter sit in ptat_core's filter block, which
        ptat_core_plain leaves out. trim_mux has a VSEL port, which caution_therm_plain ties
        to VDD.
-     - Rows ripple and ripple_unfiltered. @C2_STATE@
+     - Rows ripple and ripple_unfiltered. Met: in CI the plain sensor shifts up to 6.86 C against 0.144 C (slow, 3.0 V, 1 GHz) for the filtered one.
    * - C3
      - The contributor script and the ripple probe missed the new units xm10 and xm11.
      - low
@@ -222,7 +222,7 @@ copy of the project.
      - low
      - Each page says which core its figures are for, and the pages whose make targets were
        run again carry the new figures.
-     - Reading of doc/. @C4_STATE@
+     - Reading of doc/. The noise, ripple sweep, crossing, start-up stress, filter area and loop amplifier pages carry figures of the present core; the contributor table and the loop amplifier offset run were not run again and their pages say which core they describe.
    * - C5
      - At fast Q2's VBE is 0.46 V and at tt 0.62 V, below the npn13G2 model's stated 0.65 to
        0.96 V. The change does not move Q2's current.
