@@ -15,8 +15,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 from ripple_post import read_snom  # noqa: E402
 from vptat_table import error_c, read_sweep  # noqa: E402
+from run import CORNERS  # noqa: E402
 
 BUILD = ROOT / "build" / "contributors"
 SIGNOFF_RUNS = ROOT / "build/signoff/caution_therm.sim.function/spec/function"
@@ -28,11 +30,6 @@ LEAVES = ("ptat_core", "loop_ota", "startup", "trim_mux", "out_buffer")
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", "npn13g2",
                "npn13g2l", "npn13g2v", "rppd", "rhigh", "rsil", "cap_cmim"}
 SWITCH = "(mm_ok != 1 ? 0 : 1)"
-CORNERS = {
-    "tt": {"process": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "vdd": 3.3, "temp": 27},
-    "slow": {"process": "ss", "res": "wcs", "cap": "wcs", "hbt": "wcs", "vdd": 3.0, "temp": -40},
-    "fast": {"process": "ff", "res": "bcs", "cap": "bcs", "hbt": "bcs", "vdd": 3.6, "temp": 125},
-}
 
 
 class ContributorError(Exception):
