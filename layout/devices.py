@@ -31,6 +31,8 @@ DEVICES = {
     "cmim_12": ("cmim", {"w": "12u", "l": "12u"}),                   # cfi
     "ptap_w1_l1": ("ptap1", {"w": "1u", "l": "1u"}),
     "ntap_w1_l1": ("ntap1", {"w": "1u", "l": "1u"}),                 # 1 um wide for nbl.a
+    "ptap_w1_l60": ("ptap1", {"w": "1u", "l": "60u"}),               # npn ring sides
+    "ptap_w1_l55p8": ("ptap1", {"w": "1u", "l": "55.8u"}),           # npn ring top and bottom
     "via12": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 2, "vn_rows": 2}),
     "via23": ("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3", "vn_columns": 2, "vn_rows": 2}),
     "via34": ("via_stack", {"b_layer": "Metal3", "t_layer": "Metal4", "vn_columns": 2, "vn_rows": 2}),
