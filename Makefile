@@ -4,7 +4,7 @@ CONFIG := signoff/caution_therm.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all test typical gmid sizing netlists bench blocks ripple-sweep contributors crossings noise-contributors signoff clean
+.PHONY: all test typical gmid sizing netlists layout layout-png bench blocks ripple-sweep contributors crossings noise-contributors signoff clean
 
 all: netlists test
 
@@ -13,6 +13,22 @@ netlists: ip/ptat_core_plain.sp
 
 ip/ptat_core_plain.sp: ip/ptat_core.sp scripts/plain_core.py
 	$(PYTHON) scripts/plain_core.py
+
+# drawn core, with the python that has the klayout module and gdstk
+PYTHON_EXE ?= python3
+LAYOUT_BLOCKS := layout/layers.py layout/npn_array.py layout/mirrors.py layout/resistors.py layout/capacitors.py
+
+layout: build/gds/ptat_core.gds
+
+build/layout/devices.gds: layout/devices.py
+	$(PYTHON_EXE) layout/devices.py $@
+
+build/gds/ptat_core.gds: layout/ptat_core.py $(LAYOUT_BLOCKS) build/layout/devices.gds
+	$(PYTHON_EXE) layout/ptat_core.py --devices build/layout/devices.gds --out $@
+
+# the committed picture of the drawn core, outside ci
+layout-png: build/gds/ptat_core.gds
+	$(PYTHON_EXE) layout/ptat_core.py --devices build/layout/devices.gds --out build/gds/ptat_core.gds --png layout/ptat_core.png
 
 # gm/id tables and sizing
 gmid: build/gmid/done

@@ -126,13 +126,4 @@ xr2_18 R2_4 R2_3 VSS rppd w=2u l=40u
 xr2_19 R2_3 R2_2 VSS rppd w=2u l=40u
 xr2_20 R2_2 R2_1 VSS rppd w=2u l=40u
 xr2_21 R2_1 VSS VSS rppd w=2u l=40u
-
-* estimated wire loads
-xwpg PGATE VSS cparasitic c=30f
-xwpc PCAS VSS cparasitic c=30f
-xwva VA VSS cparasitic c=8f
-xwvb VB VSS cparasitic c=8f
-xwct CTRL VSS cparasitic c=10f
-xwio IOUT VSS cparasitic c=15f
-xwib IBIAS VSS cparasitic c=20f
 .ends ptat_core

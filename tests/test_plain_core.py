@@ -30,6 +30,19 @@ def test_filters_dropped_and_nodes_renamed():
     assert text.rstrip().endswith(".ends ptat_core_plain")
 
 
+def test_plain_core_gets_its_own_loads():
+    text = plain_core.plain(SAMPLE)
+    assert "xwva INN VSS cparasitic c=8f" in text
+    assert "xwpg PGATE VSS cparasitic c=30f" in text
+    assert text.index("xwpg") < text.index(".ends ptat_core_plain")
+
+
+def test_loads_left_in_the_drawn_core_fail():
+    loaded = SAMPLE.replace(".ends ptat_core", "xwva VA VSS cparasitic c=8f\n.ends ptat_core")
+    with pytest.raises(ValueError):
+        plain_core.plain(loaded)
+
+
 def test_missing_filter_label_fails():
     with pytest.raises(ValueError):
         plain_core.plain(SAMPLE.replace("* mirror gate filter\n", ""))
