@@ -50,15 +50,12 @@ xadcp IBIAS_PLAIN IBIAS_PLAIN 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.
 * start of the operating point search, near the normal state of both sensors at every corner
 .nodeset v(xdut.xcore.va)=0.67 v(xdut.xcore.vb)=0.67 v(xdut.xcore.qb)=0.60 v(xdut.pgate)={vdd-1.21}
 .nodeset v(xdut.ctrl)={vdd-1.21} v(xdut.pcas)={vdd-2.0} v(xdut.bota)=1.2 v(xdut.tail)=1.3 v(vptat)=1.2
-* the plain core's junction nets are its inn and inp ports
-.nodeset v(xplain.inn)=0.67 v(xplain.inp)=0.67 v(xplain.xcore.qb)=0.60 v(xplain.ctrl)={vdd-1.21}
+* none on the plain core's junction nets (its inn and inp ports): with them klu's gmin and source
+* stepping failed at tt, 3.0 v
+.nodeset v(xplain.xcore.qb)=0.60 v(xplain.ctrl)={vdd-1.21}
 .nodeset v(xplain.pcas)={vdd-2.0} v(xplain.bota)=1.2 v(xplain.tail)=1.3 v(vptat_plain)=1.2
 
 .options savecurrents=0
-* klu in place of sparse: at ss and -40 c sparse spent 106 s of a 192 s run factoring the matrix,
-* klu 6.5 s, and vptat of both sensors agreed within 0.01 uV over 10008 steps at ss and at tt
-* (doc/run_time.md); the noise bench keeps sparse, which .noise needs
-.options klu
 .control
 save v(vptat) v(vptat_plain)
 let step = 1 / (25 * fripple)
@@ -67,6 +64,12 @@ let stop = t_quiet + t_settle + t_window + step
 * nodesets above start them near it; should they still fail, a 20 us transient at the supply's
 * dc level finds it, in steps of 20 ns, as npn13G2 near zero current stopped 50 ns steps at tt
 optran 1 1 1 20n 20u 0
+* klu at -40 c: there sparse spent 106 s of a 192 s run factoring the matrix and klu 6.5 s, with
+* vptat of both sensors within 0.01 uv; at 27 and 125 c klu's operating point search ends in nan
+* on the extracted core, and sparse is fast enough (doc/run_time.md)
+if $temp lt -20
+  option klu
+end
 tran $&step $&stop 0 $&step
 
 * every window spans whole periods between samples of an even grid, so the second half

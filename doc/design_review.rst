@@ -164,11 +164,14 @@ started at 16:55 on 2026-12-25 (``signoff run signoff/caution_therm.toml``, sche
    * - R5
      - CI took 65 minutes on a clean clone; the slow 1 GHz ripple deck is the critical path.
      - medium
-     - The quiet baseline runs ten periods (0.1 us at 1 GHz) instead of a whole window. A run
-       with the step cap at 16 points a period in place of 25 gave the same figures to six
-       digits at fast, 100 MHz, so the solver's own step control sets the step with ripple on
-       and the settle time at the 1 GHz step is what remains.
-     - doc/run_time.md. Not met: 46.8 minutes for the whole ``.ci/run`` in CI, above the 45 minutes asked and the 30-minute aim; the slow 1 GHz deck takes 38 minutes and starts after the function samples. Listed in signoff/pending as ci_time.
+     - The quiet baseline runs ten periods (0.1 us at 1 GHz) instead of a whole window. Short
+       copies of the 1 GHz deck with ``rusage`` showed the same 27515 Newton iterations at slow
+       and tt, with the sparse solver's factorisation 6.7 times longer at ss and -40 C; the
+       ripple deck now uses KLU, which gave the same waveforms within 0.01 uV and 2.6 times
+       the speed at slow. The settling time stays, because the shift still creeps at 4.7 us.
+     - doc/run_time.md, clean-clone run 3 (commit 7769c8d): 24.8 minutes for the whole
+       ``.ci/run`` on eight cores (46.8 before), with the six 1 GHz decks at 14 to 15 minutes
+       each. Met on the schematic; the drawn core's run is still to be measured.
    * - R7
      - An operating point of the function bench converged only by ngspice's transient
        fallback.

@@ -1,25 +1,42 @@
 # Run time of the sign-off
 
-The critical path of `.ci/run` is the ripple bench at 1 GHz at the slow corner: both sensors in one deck, one ngspice thread, 0.1 us of quiet baseline, 3.6 us of settling and a 1 us window, each at the step that the ripple sets.
+The critical path of `.ci/run` is the ripple bench at 1 GHz: both sensors in one deck, one ngspice thread, 0.1 us of quiet baseline, 3.6 us of settling and a 1 us window, each at the step that the ripple sets (25 points a period, 117509 points a deck). The ripple deck factors its matrix with KLU at the slow corner, where the sparse solver is 6.7 times slower than at tt, and with sparse elsewhere.
 
 ## Clean-clone runs
 
-Both runs are `.ci/run` in a fresh clone with an empty HOME on this machine's eight cores, with the present core. The first of them (run 1) held the function bench's earlier operating point settings and failed on one slow mismatch sample (design review R7); the second (run 2) is the run that the README's figures come from. During run 1 the crossing run (`make crossings CORES=3,6`) shared two of the cores for its first half hour, and a one-core test of the start-up crossing the next 13 minutes; run 2 had the machine to itself.
+Every run is `.ci/run` in a fresh clone with an empty HOME on this machine's eight cores, schematic throughout.
 
-| Run | Started | .ci/run | signoff run | Slow 1 GHz 3.0 V deck | Deck started after the sign-off began |
-| --- | --- | --- | --- | --- | --- |
-| 1 | 15:36 | 3249 s (54.2 min) | 3143 s | 44.0 min (15:46 to 16:30) | 7.5 min |
-| 2 | 16:55 | 2806 s (46.8 min) | 2714 s | 38.2 min (17:04 to 17:42) | 7.0 min |
+| Run | Commit | Started | .ci/run | signoff run | Longest deck | Deck started after the sign-off began |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | 912a206 | 15:36 | 3249 s (54.2 min) | 3143 s | slow 1 GHz, 3.0 V: 44.0 min | 7.5 min |
+| 2 | 8e922dc | 16:55 | 2806 s (46.8 min) | 2714 s | slow 1 GHz, 3.0 V: 38.2 min | 7.0 min |
+| 3 | 7769c8d | 19:08 | 1486 s (24.8 min) | 1395 s | tt 1 GHz, 3.5 V: 15.2 min (slow 1 GHz, 3.0 V: 14.3 min) | 6.5 min |
 
-Before the sign-off, `make -j 8 sizing` (the gm/ID sweeps and the six ac runs of the rectification model) and the tests take about 2 minutes.
+Runs 1 and 2 used the sparse solver in the ripple deck, run 3 KLU at every corner. During run 1 the crossing run (`make crossings CORES=3,6`) shared two of the cores for its first half hour, and a one-core test of the start-up crossing the next 13 minutes; run 2 had the machine to itself. During run 3 three layout helpers ran the kit's DRC deck and LVS on single blocks (about 15 s each, on one or two cores), and three single-corner benches ran beside it for about four minutes (`signoff sim signoff/caution_therm.toml function --corner tt`, `loop_stability --corner slow`, and `signoff run signoff/ptat_core.toml` on two cores). Run 3's figures equal run 2's except the ripple rows, which differ by at most 4e-5 C (KLU against sparse).
+
+In run 3 the sign-off ran the function bench's 93 runs for its first 6.5 minutes, started the six 1 GHz decks between 6.5 and 8.9 minutes, and ended 23.2 minutes in when the last of them (fast, 3.5 V) finished; the start-up, stability, noise and supply decks and the planted fault ran beside them. Before the sign-off, `make -j 8 sizing` (the gm/ID sweeps and the six ac runs of the rectification model) and the tests take about 1.5 minutes.
 
 ## What was changed for time
 
-- The quiet baseline runs ten periods, at least 0.1 us and at most the window, in place of a whole 1 us window. Before the ripple starts the sensor sits at its operating point, yet each step cost as much as a step with ripple. This took 0.9 us off the 5.6 us run at 100 MHz and 1 GHz.
-- A copy of the bench with the step cap at 16 points a period in place of 25 gave the same figures to six digits at fast, 3.0 V and 100 MHz (`signoff sim signoff/caution_therm.toml ripple --corner fast --at fripple=1e8 --at vdd=3.0` in both copies, schematic). With ripple on, the solver's own step control sets a step below the cap, so a coarser cap saves nothing.
-- The settling time stays at 6 / (2 pi UGF) of the slow corner, 3.3 us with the loop's 286 kHz, kept at 3.6 us. A faster loop is the lever left. The loop's crossover is held near 300 kHz by CF and the phase margin.
-- The ripple bench is listed first in signoff/caution_therm.toml, because its 1 GHz decks are the longest runs. In run 2 the sign-off still ran the function bench's 93 runs first, so the slow 1 GHz decks started 7 minutes in; it takes the rows in the order of the locked limits file.
+- **KLU in the ripple deck.** Short copies of the 1 GHz deck (0.4 us, 10008 time points, one core each, four or five at once; `rusage all` after the transient, in scratch folders beside the CI run 2 folders, schematic) split the cost of a step:
+
+  | Copy | Solver | Wall | Matrix load | Matrix factor | Iterations |
+  | --- | --- | --- | --- | --- | --- |
+  | slow, 3.0 V, both sensors | sparse | 192.9 s | 68.6 s | 106.2 s | 27515 |
+  | slow, filtered sensor alone | sparse | 134.6 s | 47.4 s | 76.3 s | 27515 |
+  | slow, plain sensor alone | sparse | 112.5 s | 43.0 s | 60.2 s | 27515 |
+  | slow, both, reltol 1e-3 | sparse | 196.6 s | 74.3 s | 105.4 s | 27515 |
+  | tt, 3.0 V, both sensors | sparse | 99.7 s | 71.5 s | 15.9 s | 27515 |
+  | slow, 3.0 V, both sensors | klu | 73.8 s | 56.8 s | 6.5 s | 27515 |
+  | tt, 3.0 V, both sensors | klu | 86.6 s | 69.0 s | 6.8 s | 27515 |
+
+  Every copy took the same 27515 Newton iterations and rejected no point: the slow deck was twice as long as the tt deck because the sparse solver's factorisation took 6.7 times as long at ss and -40 C, not because of more steps. With KLU the two sensors' VPTAT agreed with the sparse runs within 0.001 uV at slow and 0.01 uV at tt over all 10008 points. Run 3 ran every ripple deck with KLU. On the drawn core KLU's operating point search ended in NaN at tt and fast (the first iterations hit a singular matrix at an internal node of a start-up PMOS, and gmin, source and transient stepping all failed), while sparse converged at every corner and supply; a 1 Tohm shunt on every node mended tt at 3.0 V only. Since run 3 the deck therefore switches to KLU (`option klu` in its control section) only at -40 C, where the sparse factorisation is slow, and at 1 MHz its figures then equal a sparse copy's within 3e-6 C at slow, 3.0 and 3.5 V (extracted). Whole decks with `signoff sim signoff/caution_therm.toml ripple --corner C --samples 0 --at fripple=1e9 --at vdd=3.0` (three at once with a fourth run, schematic) took 12.7 minutes at slow, tt and fast (38.2, 17.0 and 16.8 minutes in run 2) and gave 0.144459, 0.124591 and 0.107266 C filtered and 6.85562, 4.93914 and 2.90504 C plain (run 2: 0.14446, 0.124565, 0.107265 C and 6.85562, 4.93927, 2.90504 C). The slow 100 MHz, 3.5 V deck took 1.5 minutes (3.5 in run 2) and gave 0.0474238 C (0.0473979). The noise bench keeps the sparse solver, which .noise needs (tool notes).
+- **Nodesets of the plain sensor.** The ripple deck set v(xplain.xcore.va) and v(xplain.xcore.vb), which the plain core does not have (its junction nets are its ports inn and inp), so ngspice ignored them with a warning in every run. They now name xplain.inn and xplain.inp; the plain figures above are unchanged.
+- **The quiet baseline** runs ten periods, at least 0.1 us and at most the window, in place of a whole 1 us window. Before the ripple starts the sensor sits at its operating point, yet each step cost as much as a step with ripple. This took 0.9 us off the 5.6 us run at 100 MHz and 1 GHz.
+- **The step cap stays at 25 points a period.** At 100 MHz a copy with 16 points a period gave the same figures to six digits at fast, 3.0 V (`signoff sim signoff/caution_therm.toml ripple --corner fast --at fripple=1e8 --at vdd=3.0` in both copies, schematic), so the solver's own step control set the step there. At 1 GHz the cap binds: the decks above wrote 117509 points for 4.7 us, 25 a period, and the short copies accepted 10008 points in 0.4 us. A coarser cap at 1 GHz would change the integration of the figure and was not tried.
+- **The settling time stays at 3.6 us.** It is 6 / (2 pi UGF) of the slow corner (3.3 us with the loop's 286 kHz) with a margin. The waveform of run 2's slow 1 GHz, 3.0 V deck shows that it cannot be shortened: the filtered sensor's mean over 0.2 us blocks after the ripple starts overshoots to -0.1439 C at 1.5 to 1.7 us, falls back to -0.1396 C at 2.5 to 2.7 us and creeps to -0.1450 C at 4.5 to 4.7 us (the plain sensor: -7.02, -6.59 and -6.87 C). A window starting 1 us earlier would read about 2 % low, and the slow tail still rises 0.0002 C per 0.2 us at the end of the run, so the window's 0.14446 C is 0.4 % below the last 0.2 us block and a little more below the settled shift.
+- **The order of the rows.** The ripple bench is listed first in signoff/caution_therm.toml, because its 1 GHz decks are the longest runs. The sign-off still runs the function bench's 93 runs first (about 6.5 minutes on eight cores), since it takes the rows in the order of the locked limits file, so the slow 1 GHz decks start about 7 minutes in.
 
 ## State
 
-Neither run met the 45 minutes asked of this revision (run 2 took 46.8 minutes), and both are above the 30 minutes that the specification aims at. The slow 1 GHz deck alone takes 38 minutes on the machine alone and 44 minutes with other runs beside it, and it starts about 7 minutes after the sign-off. The drawn core will add extracted capacitance to the same deck. The miss is listed in signoff/pending as ci_time.
+Run 3 took 24.8 minutes, under the 45 minutes asked of this revision and the 30 minutes that the specification aims at. The drawn core adds its extracted wiring capacitance to every deck, and the ripple deck's 1 GHz runs stay the critical path; the specification refuses a run past 120 minutes and asks that the drawn core keep CI under 60.
