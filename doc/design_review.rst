@@ -233,3 +233,42 @@ copy of the project.
      - None in this revision. Q2's density is set by 32 devices at about 5 uA, and raising it
        needs more core current or smaller emitters than the kit's npn13G2 with Nx=1.
      - Listed in signoff/pending as npn_vbe_range.
+
+Review of the drawing plan
+--------------------------
+
+A reading of the plan for the drawn core found five cases; four concern the drawing and are
+taken here, the fifth (W4) belongs to the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 30 38
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - W1
+     - A circuit fault planted in ip/ptat_core.sp would stop reaching the rows once the core is
+       simulated from its layout.
+     - The circuit fault buffer_miller_length sits in out_buffer, which stays a schematic.
+     - ``signoff run signoff/caution_therm.toml``, faults check. Caught in clean-clone run 3.
+   * - W2
+     - scripts/plain_core.py copied the core's estimated wire loads, so taking them out of the
+       drawn core would strip them from the plain sensor.
+     - ip/ptat_core.sp holds no wire loads; the generator writes the plain cell's own and
+       refuses a core netlist that still has them.
+     - tests/test_plain_core.py. Mended; ip/ptat_core_plain.sp keeps the same seven loads.
+   * - W3
+     - Noise and filter-area work after the drawing would reopen the layout.
+     - Both were settled on the schematic before the drawing (doc/noise.md,
+       doc/filter_area.md).
+     - Done before the drawing.
+   * - W5
+     - With no GDS committed, a clean clone has no layout and a layout fault's copy would keep
+       the old GDS.
+     - .ci/run installs gdstk in the Python that has the klayout module and runs
+       ``make layout`` before the sign-off; the layout fault mirror_unit_branch has
+       ``build = "make layout"``.
+     - ``signoff run signoff/ptat_core.toml``: SIGNOFF PASS with the fault caught by LVS
+       (doc/layout.md).

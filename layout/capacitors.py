@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from layers import METAL3, METAL4, METAL5, TOPMETAL1, pin, place, rect  # noqa: E402
+from layers import METAL3, METAL4, METAL5, TOPMETAL1, place, rect, write_block  # noqa: E402
 
 # mim edge to mim edge
 GAP_OTHER = 3.6
@@ -89,18 +89,5 @@ def draw(library):
     return cell, pins
 
 
-def main():
-    cell, pins = draw(gdstk.read_gds("build/layout/devices.gds"))
-    for net, box in pins.items():
-        pin(cell, METAL3, net, *box)
-    library = gdstk.Library()
-    library.add(cell, *cell.dependencies(True))
-    Path("build/layout").mkdir(parents=True, exist_ok=True)
-    library.write_gds("build/layout/core_cap.gds")
-    for net, box in sorted(pins.items(), key=lambda item: item[1][0]):
-        print(f"{net:6s} {box[0]:8.2f} {box[1]:7.2f} {box[2]:8.2f} {box[3]:7.2f}")
-    print("bbox", cell.bounding_box())
-
-
 if __name__ == "__main__":
-    main()
+    write_block(draw, "core_cap")

@@ -1,4 +1,6 @@
 """Layers of the drawn core (sg13g2.map) and the few drawing calls that every block uses."""
+from pathlib import Path
+
 import gdstk
 
 ACTIV = (1, 0)
@@ -38,3 +40,18 @@ def pin(cell, layer, name, x0, y0, x1, y1):
 
 def place(cell, device, x, y, rotation=0, x_reflection=False):
     cell.add(gdstk.Reference(device, (x, y), rotation=rotation, x_reflection=x_reflection))
+
+
+def write_block(draw, name):
+    """One block alone with its ports labelled, for checking it by itself: build/layout/NAME.gds."""
+    cell, pins = draw(gdstk.read_gds("build/layout/devices.gds"))
+    for net, box in pins.items():
+        pin(cell, METAL3, net, *box)
+    library = gdstk.Library()
+    library.add(cell, *cell.dependencies(True))
+    path = Path("build/layout", f"{name}.gds")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    print(path, cell.bounding_box())
+    for net, box in sorted(pins.items(), key=lambda item: item[1][0]):
+        print(f"  {net:6s}", ", ".join(f"{value:.2f}" for value in box))

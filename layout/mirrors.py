@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from layers import (CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, place, pin,  # noqa: E402
+from layers import (CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, place, write_block,  # noqa: E402
                     rect)
 
 THICK_OXIDE = (44, 0)                  # ThickGateOx
@@ -168,14 +168,4 @@ def draw(devices):
 
 
 if __name__ == "__main__":
-    devices = gdstk.read_gds("build/layout/devices.gds")
-    cell, pins = draw(devices)
-    for net, box in pins.items():
-        pin(cell, METAL3, net, *box)
-    library = gdstk.Library("core_mirror")
-    library.add(cell, *cell.dependencies(True))
-    out = Path("build/layout/core_mirror.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
-    print(pins)
-    print(cell.bounding_box())
+    write_block(draw, "core_mirror")

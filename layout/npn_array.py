@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from layers import METAL1, METAL2, METAL3, PSD, pin, place, rect
+from layers import METAL1, METAL2, METAL3, PSD, place, rect, write_block
 
 # unit pitch, the npn13G2 pSD outline abutted
 PITCH_X = 6.7
@@ -135,13 +135,4 @@ def draw(devices):
 
 
 if __name__ == "__main__":
-    root = Path(__file__).resolve().parent.parent
-    devices = gdstk.read_gds(str(root / "build/layout/devices.gds"))
-    block, pins = draw(devices)
-    for name, (x0, y0, x1, y1) in pins.items():
-        pin(block, METAL3, name, x0, y0, x1, y1)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(block, *block.dependencies(True))
-    out = root / "build/layout/core_npn.gds"
-    library.write_gds(str(out))
-    print(out, block.bounding_box(), pins, file=sys.stderr)
+    write_block(draw, "core_npn")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from layers import METAL1, METAL2, METAL3, pin, place, rect
+from layers import METAL1, METAL2, METAL3, place, rect, write_block
 
 CELL = "core_res"
 
@@ -216,14 +216,4 @@ def draw(devices):
 
 
 if __name__ == "__main__":
-    library = gdstk.read_gds("build/layout/devices.gds")
-    block, ports = draw(library)
-    for net, box in ports.items():
-        pin(block, METAL3, net, *box)
-    out = gdstk.Library(unit=library.unit, precision=library.precision)
-    for device in block.dependencies(True):
-        out.add(device)
-    out.add(block)
-    target = Path(sys.argv[1] if len(sys.argv) > 1 else f"build/layout/{CELL}.gds")
-    target.parent.mkdir(parents=True, exist_ok=True)
-    out.write_gds(str(target))
+    write_block(draw, "core_res")

@@ -76,7 +76,7 @@ The tests:
 
     make test
 
-`make bench BENCH=ripple CORNER=slow` runs one testbench at one corner, `make sizing` rebuilds the gm/ID tables from kit sweeps, runs the ac decks of the rectification model and prints every sizing calculation, and `make signoff` runs the whole sign-off.
+`make layout` draws the core into build/gds/ptat_core.gds (doc/layout.md), `make bench BENCH=ripple CORNER=slow` runs one testbench at one corner, `make sizing` rebuilds the gm/ID tables from kit sweeps, runs the ac decks of the rectification model and prints every sizing calculation, and `make signoff` runs the whole sign-off.
 
 Runs outside CI, each recorded in doc/ with its command:
 
@@ -92,6 +92,7 @@ Runs outside CI, each recorded in doc/ with its command:
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 - ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice, OSDI).
 - Python 3 with numpy, matplotlib and pytest.
+- For the layout, a Python with KLayout's `klayout` module (named by `PYTHON_EXE`) and gdstk, which `.ci/run` installs into it. The drawn core's DRC, LVS and extraction are made by `signoff`.
 
 ## Layout of the project
 
@@ -100,6 +101,7 @@ Runs outside CI, each recorded in doc/ with its command:
 | ip/ | one hand-written SPICE subcircuit per block, and the top cells caution_therm and caution_therm_plain |
 | benches/ | the sign-off testbenches and their post-processing, benches/blocks/ the block testbenches |
 | sizing/ | gm/ID table sweeps and the sizing scripts |
+| layout/ | the gdstk script of the drawn core, its four block scripts, the kit device cells it places, and a picture of the core |
 | scripts/ | the generator of ptat_core_plain and the ripple sweep |
 | signoff/ | the sign-off configuration, the equal copy of the locked limits, and the pending list |
 | doc/ | block pages, the design review table and notes on each design failure |
