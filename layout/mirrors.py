@@ -18,8 +18,9 @@ ORDER = [5, 3, 8, 1, 10, 2, 7, 9, 11, 4, 6]
 BRANCH = {1: "VA", 10: "VA", 11: "VA", 2: "VB", 3: "IOUT", 4: "IOUT", 5: "IBIAS", 6: "IBIAS",
           7: "BOTA", 8: "BBUF1", 9: "BBUF2"}
 
-# channel tracks below the row, top to bottom
-TRACKS = ["PCAS", "VA", "VB", "IOUT", "IBIAS", "BOTA", "BBUF1", "BBUF2"]
+# channel tracks below the row, top to bottom; the junction nets farthest from pcas, which carries
+# supply ripple
+TRACKS = ["PCAS", "BOTA", "BBUF1", "BBUF2", "IBIAS", "IOUT", "VB", "VA"]
 PORTS = ["VDD", "PGATE", "PCAS", "VA", "VB", "IOUT", "IBIAS", "BOTA", "BBUF1", "BBUF2"]
 
 # kit cell geometry (pmosHV, w 10u, ng 1)
@@ -31,7 +32,7 @@ MIRROR_GATE = (0.34, 8.34)
 CASCODE_GATE = (0.34, 1.34)
 
 CASCODE_OFFSET = MIRROR_WIDTH + 0.4   # active space plus margin
-PITCH = 11.4                          # m1 and active spacing
+PITCH = 12.4                          # 1.8 um from a cascode drain to the next source
 TRACK_TOP = -1.6                      # pcas track under the cascode gate contacts
 TRACK_PITCH = 1.2                     # m2 space 0.58
 TRACK_HEIGHT = 0.62                   # via12 m2 cover

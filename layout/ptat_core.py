@@ -20,7 +20,7 @@ LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
 BELOW = [npn_array, resistors, capacitors]
 ABOVE = [mirrors]
 BLOCK_GAP = 8.0
-ABOVE_X = 100.0
+ABOVE_X = 104.0
 CHANNEL_MARGIN = 3.0
 EDGE = 4.0
 
@@ -34,6 +34,7 @@ TRACKS = [
 ]
 TRACK_SPACE = 1.5
 STUB_SPACE = 1.0
+STUB_WIDTH = 0.8
 
 PORTS = ["VDD", "VSS", "CTRL", "PGATE", "PCAS", "INP", "INN", "TAIL", "IOUT", "R2B", "IBIAS",
          "BOTA", "BBUF1", "BBUF2", "VSEL"]
@@ -89,29 +90,30 @@ def build(library):
         pins += [(net, moved(box, dx, dy), "down") for net, box in block_pins.items()]
         x += bx1 - bx0 + BLOCK_GAP
 
-    # stubs on metal3 from each block port to its track, a via stack on the track
+    # stubs on metal3 from each block port to its track, a via stack on the track; narrow, so that
+    # the supply and gate stubs that cross the junction and amplifier input tracks couple little
     stubs = []
     for net, box, way in pins:
         if net not in track_y:
             raise SystemExit(f"ptat_core: block port {net} has no channel track")
         low, high = track_y[net]
         x0, y0, x1, y1 = box
-        stub = (x0, y0, x1, high) if way == "up" else (x0, low, x1, y1)
+        centre = (x0 + x1) / 2
+        left, right = centre - STUB_WIDTH / 2, centre + STUB_WIDTH / 2
+        stub = (left, y0, right, high) if way == "up" else (left, low, right, y1)
         for other_net, other in stubs:
             if other_net != net and overlap(stub, other, STUB_SPACE):
                 raise SystemExit(f"ptat_core: stubs of {net} and {other_net} collide")
         stubs.append((net, stub))
         rect(top, METAL3, *stub)
-        centre = ((x0 + x1) / 2, (low + high) / 2)
-        place(top, devices["via34"], *centre)
-        rect(top, METAL3, x0, low, x1, high)
-        rect(top, METAL4, x0, low, x1, high)
+        place(top, devices["via34"], centre, (low + high) / 2)
+        rect(top, METAL4, left, low, right, high)
 
     # tracks from the core's left edge to their last stub; ports on the left end
     left = min(box[0] for _, box, _ in pins) - EDGE
     ports = {}
     for net, (low, high) in spans:
-        ends = [box[2] for n, box, _ in pins if n == net]
+        ends = [(box[0] + box[2]) / 2 + STUB_WIDTH / 2 for n, box, _ in pins if n == net]
         right = max(ends) if ends else left + 4.0
         rect(top, METAL4, left, low, right, high)
         ports.setdefault(net, (left, low, left + 3.0, high))

@@ -13,9 +13,9 @@ The core measures 373.5 um by 146.0 um (54532 um2, the area figure of `signoff r
 | npn array | layout/npn_array.py | core_npn | 58.5 x 60.1 | VA, QB, VSS |
 | resistors | layout/resistors.py | core_res | 138.6 x 58.8 | VB, QB, R2B, VA, INN, INP, CTRL, PGATE, VSEL, VDD, VSS |
 | capacitors | layout/capacitors.py | core_cap | 157.6 x 35.6 | PGATE, VDD, INN, INP, TAIL, VA, VB, VSEL, VSS |
-| PMOS mirror | layout/mirrors.py | core_mirror | 148.8 x 27.5 | VDD, PGATE, PCAS, VA, VB, IOUT, IBIAS, BOTA, BBUF1, BBUF2 |
+| PMOS mirror | layout/mirrors.py | core_mirror | 160.8 x 27.5 | VDD, PGATE, PCAS, VA, VB, IOUT, IBIAS, BOTA, BBUF1, BBUF2 |
 
-Each block ends its ports on Metal3 and keeps Metal4 free (the capacitor row uses Metal4 to TopMetal1 at its own ports only). The channel holds one Metal4 track a net, 1 um wide (2 um for VDD and VSS) at 2.5 um pitch. Each block port drops a straight Metal3 stub onto its net's track through a via stack, and the script stops with an error where two stubs of different nets would come closer than 1 um. Tracks run from their last stub to the core's left edge, where the ports of ptat_core are labelled on Metal4.
+Each block ends its ports on Metal3 and keeps Metal4 free (the capacitor row uses Metal4 to TopMetal1 at its own ports only). The channel holds one Metal4 track a net, 1 um wide (2 um for VDD and VSS) at 2.5 um pitch. Each block port drops a straight Metal3 stub 0.8 um wide onto its net's track through a via stack, and the script stops with an error where two stubs of different nets would come closer than 1 um. Tracks run from their last stub to the core's left edge, where the ports of ptat_core are labelled on Metal4.
 
 The track order, from the bottom, puts the nets of the lower blocks first, the nets shared with the mirror next, and the mirror's own nets last, so that no stub crosses a track of its own layer:
 
@@ -42,14 +42,14 @@ A is Q1 (VA), B is Q2 (QB), D a dummy. Every unit is diode connected on Metal1 o
 
 ### PMOS mirror
 
-Each unit is a mirror device (10u/8u) with its cascode (10u/1u) beside it, in one row of 13 slots at 11.4 um pitch with a dummy unit at each end (gate, source and drain on VDD):
+Each unit is a mirror device (10u/8u) with its cascode (10u/1u) beside it, in one row of 13 slots at 12.4 um pitch with a dummy unit at each end (gate, source and drain on VDD). The pitch leaves 1.8 um between a cascode's drain and the next unit's source, which is on VDD:
 
 | Slot | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Unit | dummy | 5 | 3 | 8 | 1 | 10 | 2 | 7 | 9 | 11 | 4 | 6 | dummy |
 | Branch | VDD | IBIAS | IOUT | BBUF1 | VA | VA | VB | BOTA | BBUF2 | VA | IOUT | IBIAS | VDD |
 
-The three VA units (slots 4, 5 and 9) have their centroid on the VB unit (slot 6), and the two IOUT units sit symmetric about it. One n-well holds the row, with an ntap every 3 um under the VDD rail (every p+ active within 14 um of a tie). Cascode drains run on Metal1 to their branch tracks on Metal2 below the row; the PGATE bus runs on Metal2 above it.
+The three VA units (slots 4, 5 and 9) have their centroid on the VB unit (slot 6), and the two IOUT units sit symmetric about it. One n-well holds the row, with an ntap every 3 um under the VDD rail (every p+ active within 14 um of a tie). Cascode drains run on Metal1 to their branch tracks on Metal2 below the row, in the order PCAS (under the cascode gates), BOTA, BBUF1, BBUF2, IBIAS, IOUT, VB and VA, so that the junction nets lie farthest from PCAS, which carries supply ripple. The PGATE bus runs on Metal2 above the row.
 
 ### Resistors
 
@@ -72,19 +72,21 @@ The specification also asks for a script of the project's own that measures two 
 
 ## Extracted wiring
 
-`signoff extract signoff/ptat_core.toml ptat_core` gives 1081 fF of wiring capacitance in all (capacitance only; the sign-off extracts no wire resistance with parasitics = "c"). The nets that set the ripple figures, from the extracted netlist of commit 2d2fc4e:
+`signoff extract signoff/ptat_core.toml ptat_core` gives 1047 fF of wiring capacitance in all (capacitance only; the sign-off extracts no wire resistance with parasitics = "c"). The nets that set the ripple figures:
 
 | Net | Wiring capacitance (fF) | of it to VDD (fF) | Schematic estimate (fF) |
 | --- | --- | --- | --- |
-| VA | 85.8 | 3.41 | 8 |
-| VB | 69.9 | 2.11 | 8 |
-| QB | 102.3 | 0.44 | none |
-| INN | 40.0 | 0.79 | none |
-| INP | 42.6 | 0.77 | none |
-| TAIL | 50.8 | 1.06 | none |
-| PGATE | 167.6 | 113.7 | 30 |
-| PCAS | 53.7 | 19.7 | 30 |
-| IOUT | 36.6 | 2.10 | 15 |
-| IBIAS | 38.7 | 1.91 | 20 |
+| VA | 76.9 | 2.52 | 8 |
+| VB | 63.0 | 1.40 | 8 |
+| QB | 99.4 | 0.19 | none |
+| INN | 36.4 | 0.39 | none |
+| INP | 38.7 | 0.37 | none |
+| TAIL | 43.9 | 0.66 | none |
+| PGATE | 161.2 | 113.7 | 30 |
+| PCAS | 51.6 | 20.1 | 30 |
+| IOUT | 37.4 | 1.64 | 15 |
+| IBIAS | 39.1 | 1.46 | 20 |
 
-PGATE's share to VDD adds to CF (1.35 pF to VDD) and moves the loop's dominant pole by about 8 %.
+PGATE's share to VDD adds about 8 % to CF (1.35 pF to VDD). The first drawing coupled VA to PCAS by 6.25 fF and to VDD by 3.41 fF, and missed the ripple row on the extracted core; doc/failures/extracted-ripple-coupling.md has the diagnosis and the mend.
+
+The extraction gives each npn13G2 no `selft` parameter, so the extracted core simulates with the model's self-heating on, where the schematic turns it off. Each device dissipates under 4 uW, and VA moved by 50 uV at tt (loop_stability bench, clean-clone run 4 against run 3).
