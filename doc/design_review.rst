@@ -171,7 +171,9 @@ started at 16:55 on 2026-12-25 (``signoff run signoff/caution_therm.toml``, sche
        the speed at slow. The settling time stays, because the shift still creeps at 4.7 us.
      - doc/run_time.md, clean-clone run 3 (commit 7769c8d): 24.8 minutes for the whole
        ``.ci/run`` on eight cores (46.8 before), with the six 1 GHz decks at 14 to 15 minutes
-       each. Met on the schematic; the drawn core's run is still to be measured.
+       each. With the extracted core KLU's operating point failed at tt and fast, so the deck
+       takes KLU at -40 C only; clean-clone run 5 (commit 51ec7f4) took 36.4 minutes with the
+       extracted core. Met: under 60 minutes with the drawn core, above the 30-minute aim.
    * - R7
      - An operating point of the function bench converged only by ngspice's transient
        fallback.
@@ -181,7 +183,7 @@ started at 16:55 on 2026-12-25 (``signoff run signoff/caution_therm.toml``, sche
        (25) and error (1.720709 C). On the new core tt sample 3 failed gmin, source and
        transient stepping at its final code; the bench now starts every operating point from
        nodesets near the normal state, and the sample converged directly (0.803 C, code 11).
-     - Row error. Met in CI: all 90 samples gave a value; one (slow sample 27) still converged through the transient fallback, with the same figure as in the run before the change.
+     - Row error. Met in CI: all 90 samples gave a value; one (slow sample 27) still converged through the transient fallback, with the same figure as in the run before the change. On the extracted core (clean-clone run 5) one operating point of fast sample 10 fell back; a copy of that run with a 60 us settling transient in place of 20 us gave the same trim code (17) and error (0.594695 C).
 
 Review of the core change
 -------------------------

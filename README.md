@@ -31,40 +31,53 @@ Its main figure is a reading that holds within 0.25 C while 100 mV of supply rip
 
 ## Results
 
-All figures are on the schematic (no part is drawn or extracted yet) and come from the sign-off of one `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/caution_therm.toml`), started at 16:55 on 2026-12-25, unless the row names another run. Corners: tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs).
+The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and every row below simulates its extracted netlist, with the other blocks as schematics; the sign-off's table calls such a run schematic, because not every cell is drawn. The figures come from the sign-off of one `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/caution_therm.toml`, run 5, commit 51ec7f4, started at 21:16 on 2026-12-25, 36.4 minutes in all), unless the row names another run. Corners: tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). The same run's `signoff run signoff/ptat_core.toml` ended in SIGNOFF PASS: DRC, LVS, extraction, the collector_emitter row and the planted layout fault.
 
 | Row | Limit | tt | slow | fast | State |
 | --- | --- | --- | --- | --- | --- |
-| function_typical, error after the 27 C trim (C) | at most 2.0 at tt | 0.0975 | | | met |
-| function, the same at every corner, nominal devices (C) | at most 2.0 | 0.0975 | 0.323 | 0.162 | met |
-| error, worst of 30 mismatch samples a corner (C) | at most 2.0 | 1.08 | 1.18 | 1.14 | met |
-| ripple, worst over 1 MHz to 1 GHz and 3.0 and 3.5 V (C) | at most 0.25 | 0.125 | 0.144 | 0.108 | met |
-| ripple_unfiltered, the same without the filters (C) | stretch, no limit | 4.94 | 6.86 | 3.15 | printed |
-| supply_sensitivity, per 100 mV over 3.0 to 3.6 V (C) | at most 0.1 | 0.000272 | 0.000222 | 0.0319 | met |
-| startup, error 20 us after a 10 us ramp and 10 us after EN rises (%) | at most 1 | 0.0197 | 0.159 | 0.00925 | met |
-| loop_phase_margin (deg) | at least 50 | 62.62 | 63.05 | 62.93 | met |
-| buffer_phase_margin (deg) | at least 50 | 79.03 | 79.26 | 77.30 | met |
-| supply_current, ADC bias excluded (uA) | at most 100 at tt | 65.60 | | | met |
-| noise, 1 Hz to 10 kHz, .noise estimate (C rms) | stretch, 0.05 | 0.0285 | 0.0246 | 0.0346 | printed |
+| function_typical, error after the 27 C trim (C) | at most 2.0 at tt | 0.0952 | | | met, extracted core |
+| function, the same at every corner, nominal devices (C) | at most 2.0 | 0.0952 | 0.104 | 0.591 | met, extracted core |
+| error, worst of 30 mismatch samples a corner (C) | at most 2.0 | 1.27 | 0.999 | 1.32 | met, extracted core |
+| ripple, worst over 1 MHz to 1 GHz and 3.0 and 3.5 V (C) | at most 0.25 | 0.187 | 0.223 | 0.162 | met, extracted core |
+| ripple_unfiltered, the same without the filters (C) | stretch, no limit | 4.94 | 6.86 | 3.15 | printed, schematic |
+| supply_sensitivity, per 100 mV over 3.0 to 3.6 V (C) | at most 0.1 | 0.000271 | 0.000223 | 0.0316 | met, extracted core |
+| startup, error 20 us after a 10 us ramp and 10 us after EN rises (%) | at most 1 | 0.0205 | 0.225 | 0.00976 | met, extracted core |
+| loop_phase_margin (deg) | at least 50 | 62.71 | 63.05 | 63.15 | met, extracted core |
+| buffer_phase_margin (deg) | at least 50 | 78.89 | 79.14 | 77.15 | met, extracted core |
+| supply_current, ADC bias excluded (uA) | at most 100 at tt | 65.57 | | | met, extracted core |
+| noise, 1 Hz to 10 kHz, .noise estimate (C rms) | stretch, 0.05 | 0.0285 | 0.0246 | 0.0346 | printed, extracted core |
+| collector_emitter, largest npn13G2 VCE from -40 to 125 C (V) | at most 1.0 | | 0.783 (worst) | | met, extracted core (signoff/ptat_core.toml) |
 | model_agreement (C) | at most 0.3 | | | | the model is not built |
 | rectification_model (ratio) | stretch, 0.5 to 2 | | | | the model is not built |
+
+The drawn core against the schematic's estimates (extracted netlist of commit 51ec7f4, capacitance only):
+
+| Net | Extracted wiring (fF) | Schematic estimate (fF) |
+| --- | --- | --- |
+| VA | 76.9 | 8 |
+| VB | 63.0 | 8 |
+| PGATE | 161.2 | 30 |
+| PCAS | 51.6 | 30 |
+| IOUT | 37.4 | 15 |
+| IBIAS | 39.1 | 20 |
+| all nets | 1047 | 121 |
 
 ![VPTAT and its error after the 27 C trim at tt](doc/plots/vptat_typical.png)
 
 The plot above is generated: `make typical` writes it with benches/vptat_table.py from the function bench at tt (schematic).
 
-Ripple shift of the filtered sensor at each point, with the plain sensor's in brackets (C, same run):
+Ripple shift of the filtered sensor at each point (extracted core), with the plain sensor's in brackets (schematic, C, same run):
 
 | Corner, supply | 1 MHz | 10 MHz | 100 MHz | 1 GHz |
 | --- | --- | --- | --- | --- |
-| tt, 3.0 V | 0.00582 (0.00969) | 0.00139 (0.0303) | 0.0352 (0.0357) | 0.125 (4.94) |
-| tt, 3.5 V | 0.00407 (0.00796) | 0.00122 (0.0427) | 0.0333 (0.0686) | 0.117 (4.75) |
-| slow, 3.0 V | 0.00462 (0.012) | 0.00111 (0.052) | 0.0497 (0.17) | 0.144 (6.86) |
-| slow, 3.5 V | 0.00401 (0.0113) | 0.000687 (0.0579) | 0.0474 (0.211) | 0.136 (6.52) |
-| fast, 3.0 V | 0.0361 (0.0358) | 0.0394 (0.0293) | 0.069 (0.483) | 0.107 (2.91) |
-| fast, 3.5 V | 0.0161 (0.0178) | 0.00971 (0.0273) | 0.032 (0.0981) | 0.108 (3.15) |
+| tt, 3.0 V | 0.00748 (0.00969) | 0.00115 (0.0303) | 0.0407 (0.0357) | 0.187 (4.94) |
+| tt, 3.5 V | 0.00552 (0.00796) | 0.00102 (0.0427) | 0.0383 (0.0686) | 0.178 (4.75) |
+| slow, 3.0 V | 0.00629 (0.012) | 0.00106 (0.052) | 0.0574 (0.17) | 0.223 (6.86) |
+| slow, 3.5 V | 0.00561 (0.0113) | 0.000526 (0.0579) | 0.0549 (0.211) | 0.213 (6.52) |
+| fast, 3.0 V | 0.0372 (0.0359) | 0.0378 (0.0293) | 0.0708 (0.483) | 0.162 (2.91) |
+| fast, 3.5 V | 0.0174 (0.0178) | 0.0102 (0.0273) | 0.0355 (0.0981) | 0.155 (3.15) |
 
-Every filtered point is the core junction path alone, with Q1's base-emitter ripple from the loop amplifier's tail as its source (doc/failures/ripple-attempts.md). The plain sensor keeps the trim switch tree's path as well. `make ripple-sweep` runs the bench between the row's frequencies at one corner; at fast and 3.0 V, 1, 2 and 5 points a decade from 1 MHz to 1 GHz, the filtered shift is 0.036 to 0.107 C (doc/ripple_sweep.md, schematic). The sizing printout (`make sizing`) puts the rectification model beside the ripple bench at tt (doc/filter_area.md). signoff/pending lists every row and part not met or not built. The last line of the sign-off is SIGNOFF OPEN: nothing is signed off until it reads SIGNOFF PASS.
+On the schematic every filtered point was the core junction path alone, with Q1's base-emitter ripple from the loop amplifier's tail as its source (doc/failures/ripple-attempts.md); the drawn core adds the supply ripple that its wiring couples onto VA, which sets the 1 GHz points (0.144 C at slow on the schematic, 0.223 C extracted; doc/failures/extracted-ripple-coupling.md). The plain sensor keeps the trim switch tree's path as well. `make ripple-sweep` runs the bench between the row's frequencies at one corner; at fast and 3.0 V, 1, 2 and 5 points a decade from 1 MHz to 1 GHz, the filtered shift was 0.036 to 0.107 C on the schematic core (doc/ripple_sweep.md); the sweep was not run on the extracted core. The sizing printout (`make sizing`) puts the rectification model beside the ripple bench at tt (doc/filter_area.md). signoff/pending lists every row and part not met or not built. The last line of the sign-off is SIGNOFF OPEN: nothing is signed off until it reads SIGNOFF PASS.
 
 ## Commands
 

@@ -66,7 +66,7 @@ One row of cap_cmim: CF (30u), CFIA and CFIB (12u, side by side), CTAIL (26u), C
 
 ## Checks
 
-`signoff run signoff/ptat_core.toml` on this drawing (commit 2d2fc4e) ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck (antenna and density rules are not run by the sign-off), an LVS match, the extracted netlist, the collector_emitter row at 0.7767 to 0.7834 V over tt, slow and fast (extracted), and the planted layout fault mirror_unit_branch caught by LVS. Each block was also checked alone in a scratch project while it was drawn (DRC and LVS with `signoff run ... --only drc,lvs`).
+`signoff run signoff/ptat_core.toml` in clean-clone run 5 (commit 51ec7f4) ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck (antenna and density rules are not run by the sign-off), an LVS match, the extracted netlist, the collector_emitter row at 0.7767 to 0.7834 V over tt, slow and fast (extracted), and the planted layout fault mirror_unit_branch caught by LVS. Each block was also checked alone in a scratch project while it was drawn (DRC and LVS with `signoff run ... --only drc,lvs`).
 
 The specification also asks for a script of the project's own that measures two of the kit's rules (LU.b and the wide-metal spacing). It is not built: the kit's DRC deck, which the sign-off runs on the drawn core, checks both, and the project writes no second checker of a check that the sign-off makes.
 
@@ -89,4 +89,4 @@ The specification also asks for a script of the project's own that measures two 
 
 PGATE's share to VDD adds about 8 % to CF (1.35 pF to VDD). The first drawing coupled VA to PCAS by 6.25 fF and to VDD by 3.41 fF, and missed the ripple row on the extracted core; doc/failures/extracted-ripple-coupling.md has the diagnosis and the mend.
 
-The extraction gives each npn13G2 no `selft` parameter, so the extracted core simulates with the model's self-heating on, where the schematic turns it off. Each device dissipates under 4 uW, and VA moved by 50 uV at tt (loop_stability bench, clean-clone run 4 against run 3).
+The extraction gives each npn13G2 no `selft` parameter, so the extracted core simulates with the model's self-heating on, where the schematic turns it off. Each device dissipates under 4 uW, and VA moved by 50 uV at tt (loop_stability bench, clean-clone run 4 against run 3). VPTAT moved by 0.4 to 0.7 mV with it, which at fast moved the trim search from code 15 to 16 and the nominal function error from 0.162 to 0.591 C: the code that is nearest at 27 C need not be the one with the least error over temperature.

@@ -45,4 +45,4 @@ VA's couplings fell to 1.86 fF from PCAS, 2.52 fF from VDD and 0.68 fF from PGAT
 | fast, 3.0 V, 1 GHz | 0.162 |
 | slow, 3.0 V, 100 MHz | 0.0574 |
 
-The same removal runs on the mended drawing at slow, 3.0 V, 100 MHz: taking out VDD and PGATE to VA (3.2 fF) gives 0.0394 C, PCAS to VA (1.9 fF) 0.0478 C, VDD and PGATE to VB (2.0 fF) 0.0600 C, and to INN, INP and TAIL (2.9 fF) 0.0536 C. The VB terms act against the VA terms, but each is a few hundredths of a degree at 100 MHz. What VA still takes from the supply is the largest part of the extracted core's excess over the schematic, and the row at slow and 1 GHz keeps about 10 % of its limit. The whole row is judged in clean-clone run 5 (doc/run_time.md, README).
+The same removal runs on the mended drawing at slow, 3.0 V, 100 MHz: taking out VDD and PGATE to VA (3.2 fF) gives 0.0394 C, PCAS to VA (1.9 fF) 0.0478 C, VDD and PGATE to VB (2.0 fF) 0.0600 C, and to INN, INP and TAIL (2.9 fF) 0.0536 C. The VB terms act against the VA terms, but each is a few hundredths of a degree at 100 MHz. What VA still takes from the supply is the largest part of the extracted core's excess over the schematic, and the row at slow and 1 GHz keeps about 10 % of its limit. In clean-clone run 5 (commit 51ec7f4) the whole row was met on the extracted core, worst 0.223 C at slow, 3.0 V, 1 GHz (README).
