@@ -40,10 +40,8 @@ PORTS = ["VDD", "VSS", "CTRL", "PGATE", "PCAS", "INP", "INN", "TAIL", "IOUT", "R
          "BOTA", "BBUF1", "BBUF2", "VSEL"]
 
 
-def moved(box, dx, dy, flip=False):
+def moved(box, dx, dy):
     x0, y0, x1, y1 = box
-    if flip:
-        y0, y1 = -y1, -y0
     return (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
 
 
