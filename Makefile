@@ -4,7 +4,7 @@ CONFIG := signoff/caution_therm.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all test typical gmid sizing netlists layout layout-png bench blocks ripple-sweep contributors crossings noise-contributors signoff clean
+.PHONY: all test typical gmid sizing netlists layout layout-png bench blocks ripple-sweep contributors crossings noise-contributors model-yield model-ripple signoff clean
 
 all: netlists test
 
@@ -87,6 +87,14 @@ crossings: netlists
 # output noise by device at tt and fast, outside ci
 noise-contributors:
 	$(PYTHON) benches/blocks/noise_contributors.py $(if $(CORES),--cores $(CORES))
+
+# model records outside ci, from the model bench's fits and the ripple runs of the last sign-off
+MODEL_RUNS ?= build/signoff/caution_therm/spec
+model-yield:
+	$(PYTHON) model/records.py yield --runs $(MODEL_RUNS)/model --draws 1000
+
+model-ripple: $(RIPPLE_AC)
+	$(PYTHON) model/records.py ripple --ac build/blocks --runs $(MODEL_RUNS)/ripple --csv build/model/ripple_sweep.csv
 
 signoff: netlists
 	$(SIGNOFF) run $(CONFIG)

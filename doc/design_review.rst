@@ -39,8 +39,10 @@ revision. Figures are schematic and name the run that made them. Runs written as
      - high
      - S_nom is taken from the typical design at code 16. Part of R1 is rsil, whose larger
        temperature coefficient gives the gain a small negative one.
-     - Rows function_typical and function. Met at every corner with nominal devices in the whole sign-off run of 2026-12-25 06:58: 0.766 C at tt, 0.402 C at slow and 0.762 C at fast. The model_agreement row waits for
-       the model.
+     - Rows function_typical and function. Met at every corner with nominal devices in the whole sign-off run of 2026-12-25 06:58: 0.766 C at tt, 0.402 C at slow and 0.762 C at fast. The model
+       (doc/model.md) carries NF(T) with its temperature terms fitted from the extracted pair, and
+       the model_agreement row holds it within 0.016 C of the transistors at every corner
+       (``signoff sim ... model`` runs, extracted core).
    * - 4
      - Ripple row at the slow corner, 3.0 V and 1 GHz. Ripple reaches Q1 through about
        1.6 fF of cascode drain capacitance and the junctions rectify it, about 1.6 C.
@@ -240,7 +242,7 @@ Review of the drawing plan
 --------------------------
 
 A reading of the plan for the drawn core found five cases; four concern the drawing and are
-taken here, the fifth (W4) belongs to the model.
+taken here, the fifth (W4) belongs to the model and closes with it.
 
 .. list-table::
    :header-rows: 1
@@ -266,6 +268,13 @@ taken here, the fifth (W4) belongs to the model.
      - Both were settled on the schematic before the drawing (doc/noise.md,
        doc/filter_area.md).
      - Done before the drawing.
+   * - W4
+     - A model compared after the one-point trim hides its own gain error inside the code
+       search.
+     - model.max_error_c compares VPTAT at the code that the transistors' search chose, with no
+       offset removed.
+     - Row model_agreement (model/bench.py). Met at every corner, 0.016 C at most
+       (doc/model.md).
    * - W5
      - With no GDS committed, a clean clone has no layout and a layout fault's copy would keep
        the old GDS.

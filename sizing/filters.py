@@ -106,9 +106,10 @@ def read_phasors(path, prefix):
     if header[0] != "frequency" or len(header) % 2 == 0:
         raise AcError(f"{path}: header is not frequency and real, imaginary pairs")
     frequencies = [row[0] for row in rows]
-    if len(frequencies) != len(FREQUENCIES) or any(
-            not math.isclose(got, want, rel_tol=1e-6) for got, want in zip(frequencies, FREQUENCIES)):
-        raise AcError(f"{path}: frequencies {frequencies}, expected {FREQUENCIES}")
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise AcError(f"{path}: frequencies not rising")
+    for wanted in FREQUENCIES:
+        index_of(frequencies, wanted, path)
     phasors = {}
     for column in range(1, len(header), 2):
         name = header[column]
@@ -120,6 +121,17 @@ def read_phasors(path, prefix):
     if missing:
         raise AcError(f"{path}: no {prefix} ripple for {', '.join(missing)}")
     return phasors
+
+
+def read_frequencies(path):
+    return [row[0] for row in read_columns(path)[1]]
+
+
+def index_of(frequencies, frequency, path="the ac run"):
+    for index, value in enumerate(frequencies):
+        if math.isclose(value, frequency, rel_tol=1e-6):
+            return index
+    raise AcError(f"{path}: no point at {frequency:g} Hz")
 
 
 def read_temperature(path):
@@ -294,6 +306,10 @@ class Model:
         self.point = {name: read_operating(folder / "ripple_op.txt", name, temperature) for name in ("filtered", "plain")}
         branches = [branch for group in FILTERS.values() for branch in group]
         self.transfer = {branch: read_phasors(folder / f"ripple_z_{branch}.txt", branch) for branch in branches}
+        self.frequencies = read_frequencies(folder / "ripple_ac.txt")
+        for branch in branches:
+            if read_frequencies(folder / f"ripple_z_{branch}.txt") != self.frequencies:
+                raise AcError(f"{folder}: ripple_z_{branch}.txt has another frequency grid")
         self.placed = read_netlist(netlist)
         self.snom = read_snom(params)
 
@@ -302,14 +318,14 @@ class Model:
                 for name, group in FILTERS.items() for branch in group}
 
     def terms(self, frequency, scale=None, capacitance=None):
-        index = FREQUENCIES.index(frequency)
+        index = index_of(self.frequencies, frequency)
         capacitance = capacitance or self.capacitance(scale or {})
         added = {branch: capacitance[branch] - self.placed[branch] for branch in capacitance}
         ripple = refilter(self.supply["filtered"], self.transfer, added, index, frequency)
         return paths(ripple, self.point["filtered"], self.snom)
 
     def plain_terms(self, frequency):
-        index = FREQUENCIES.index(frequency)
+        index = index_of(self.frequencies, frequency)
         ripple = {node: values[index] for node, values in self.supply["plain"].items()}
         return paths(ripple, self.point["plain"], self.snom)
 
@@ -369,7 +385,8 @@ def print_ripple(model):
         print(f"  {sensor:11s}" + "".join(f" {frequency:>17.0e}" for frequency in FREQUENCIES))
         for label, plus, minus in columns:
             cells = []
-            for index in range(len(FREQUENCIES)):
+            for frequency in FREQUENCIES:
+                index = index_of(model.frequencies, frequency)
                 value = model.supply[sensor][plus][index]
                 if minus:
                     value -= model.supply[sensor][minus][index]

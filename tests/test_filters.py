@@ -154,3 +154,24 @@ def test_missing_temperature_or_run_folder_fails(tmp_path):
         filters.read_temperature(tmp_path / "corner.inc")
     with pytest.raises(filters.AcError):
         filters.Model(tmp_path / "no_run", CASES / "ptat_core_filters.sp", tmp_path / "params.sp")
+
+
+def test_read_phasors_takes_a_finer_grid_that_holds_the_decade_points(tmp_path):
+    lines = (CASES / "ripple_ac_small.txt").read_text().splitlines()
+    extra = lines[2].split()
+    extra[0] = "2.154e+06"
+    finer = tmp_path / "finer.txt"
+    finer.write_text("\n".join(lines[:2] + [" ".join(extra)] + lines[2:]) + "\n")
+    phasors = filters.read_phasors(finer, "plain")
+    frequencies = filters.read_frequencies(finer)
+    assert len(frequencies) == 5
+    assert filters.index_of(frequencies, 1e7) == 2
+    assert phasors["va"][2] == filters.read_phasors(CASES / "ripple_ac_small.txt", "plain")["va"][1]
+
+
+def test_read_phasors_refuses_a_grid_out_of_order(tmp_path):
+    lines = (CASES / "ripple_ac_small.txt").read_text().splitlines()
+    swapped = tmp_path / "swapped.txt"
+    swapped.write_text("\n".join([lines[0], lines[2], lines[1]] + lines[3:]) + "\n")
+    with pytest.raises(filters.AcError):
+        filters.read_phasors(swapped, "plain")

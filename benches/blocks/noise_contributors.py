@@ -8,6 +8,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from model import sensor  # noqa: E402
 DECK = ROOT / "benches" / "blocks" / "noise_contributors.sp"
 BLOCKS = {"xcore": "ptat_core", "xota": "loop_ota", "xstart": "startup", "xtrim": "trim_mux", "xbuf": "out_buffer"}
 POLY_RESISTORS = ("rppd", "rhigh", "rsil")
@@ -107,12 +109,12 @@ def table(noise, total, snom, count=10):
 
 
 def block_table(noise, total, snom):
-    power = {}
+    blocks = {}
     for device, value in noise.items():
-        block = block_of(instance_path(device))
-        power[block] = power.get(block, 0.0) + value * value
-    return [(block, math.sqrt(value), math.sqrt(value) / snom, 100.0 * value / (total * total))
-            for block, value in sorted(power.items(), key=lambda item: item[1], reverse=True)]
+        blocks.setdefault(block_of(instance_path(device)), {})[device] = value
+    rows = [(block, sensor.noise_c(devices, 1.0), sensor.noise_c(devices, snom)) for block, devices in blocks.items()]
+    return [(block, volts, celsius, 100.0 * volts * volts / (total * total))
+            for block, volts, celsius in sorted(rows, key=lambda row: row[1], reverse=True)]
 
 
 def nominal_slope():

@@ -88,8 +88,8 @@ let plain_sw4_vgt = @n.xplain.xtrim.xsw3_2.nsg13_hv_nmos[vgt]
 let plain_sw5_vgt = @n.xplain.xtrim.xsw4_1.nsg13_hv_nmos[vgt]
 wrdata ripple_op.txt filtered_vptat filtered_dvbe filtered_q1_gm filtered_q1_ic filtered_mirror_ids filtered_mirror_gm filtered_pair_ids filtered_pair_gm filtered_pair_cgg filtered_sw1_vgt filtered_sw2_vgt filtered_sw3_vgt filtered_sw4_vgt filtered_sw5_vgt plain_vptat plain_dvbe plain_q1_gm plain_q1_ic plain_mirror_ids plain_mirror_gm plain_pair_ids plain_pair_gm plain_pair_cgg plain_sw1_vgt plain_sw2_vgt plain_sw3_vgt plain_sw4_vgt plain_sw5_vgt
 
-* supply ripple, one point a decade from 1 mhz to 1 ghz
-ac dec 1 1e6 1e9
+* supply ripple, three points a decade from 1 mhz to 1 ghz
+ac dec 3 1e6 1e9
 let filtered_vdd = v(vdd)
 let filtered_va = v(xdut.xcore.va)
 let filtered_vb = v(xdut.xcore.vb)
@@ -151,7 +151,7 @@ wrdata ripple_ac.txt filtered_vdd filtered_va filtered_vb filtered_qb filtered_t
 * transfer impedances of the filtered sensor from each probe, 1 a each
 alter @vsup[acmag]=0
 alter @iz_cqa[acmag]=1
-ac dec 1 1e6 1e9
+ac dec 3 1e6 1e9
 let cqa_vdd = v(vdd)
 let cqa_va = v(xdut.xcore.va)
 let cqa_vb = v(xdut.xcore.vb)
@@ -183,7 +183,7 @@ let cqa_sw5_far = v(xdut.vtap)
 wrdata ripple_z_cqa.txt cqa_vdd cqa_va cqa_vb cqa_qb cqa_tail cqa_inp cqa_inn cqa_pgate cqa_pcas cqa_iout cqa_r2b cqa_vtap cqa_vptat cqa_sw1_gate cqa_sw1_near cqa_sw1_far cqa_sw2_gate cqa_sw2_near cqa_sw2_far cqa_sw3_gate cqa_sw3_near cqa_sw3_far cqa_sw4_gate cqa_sw4_near cqa_sw4_far cqa_sw5_gate cqa_sw5_near cqa_sw5_far
 alter @iz_cqa[acmag]=0
 alter @iz_cqb[acmag]=1
-ac dec 1 1e6 1e9
+ac dec 3 1e6 1e9
 let cqb_vdd = v(vdd)
 let cqb_va = v(xdut.xcore.va)
 let cqb_vb = v(xdut.xcore.vb)
@@ -215,7 +215,7 @@ let cqb_sw5_far = v(xdut.vtap)
 wrdata ripple_z_cqb.txt cqb_vdd cqb_va cqb_vb cqb_qb cqb_tail cqb_inp cqb_inn cqb_pgate cqb_pcas cqb_iout cqb_r2b cqb_vtap cqb_vptat cqb_sw1_gate cqb_sw1_near cqb_sw1_far cqb_sw2_gate cqb_sw2_near cqb_sw2_far cqb_sw3_gate cqb_sw3_near cqb_sw3_far cqb_sw4_gate cqb_sw4_near cqb_sw4_far cqb_sw5_gate cqb_sw5_near cqb_sw5_far
 alter @iz_cqb[acmag]=0
 alter @iz_cfia[acmag]=1
-ac dec 1 1e6 1e9
+ac dec 3 1e6 1e9
 let cfia_vdd = v(vdd)
 let cfia_va = v(xdut.xcore.va)
 let cfia_vb = v(xdut.xcore.vb)
@@ -247,7 +247,7 @@ let cfia_sw5_far = v(xdut.vtap)
 wrdata ripple_z_cfia.txt cfia_vdd cfia_va cfia_vb cfia_qb cfia_tail cfia_inp cfia_inn cfia_pgate cfia_pcas cfia_iout cfia_r2b cfia_vtap cfia_vptat cfia_sw1_gate cfia_sw1_near cfia_sw1_far cfia_sw2_gate cfia_sw2_near cfia_sw2_far cfia_sw3_gate cfia_sw3_near cfia_sw3_far cfia_sw4_gate cfia_sw4_near cfia_sw4_far cfia_sw5_gate cfia_sw5_near cfia_sw5_far
 alter @iz_cfia[acmag]=0
 alter @iz_cfib[acmag]=1
-ac dec 1 1e6 1e9
+ac dec 3 1e6 1e9
 let cfib_vdd = v(vdd)
 let cfib_va = v(xdut.xcore.va)
 let cfib_vb = v(xdut.xcore.vb)
@@ -279,7 +279,7 @@ let cfib_sw5_far = v(xdut.vtap)
 wrdata ripple_z_cfib.txt cfib_vdd cfib_va cfib_vb cfib_qb cfib_tail cfib_inp cfib_inn cfib_pgate cfib_pcas cfib_iout cfib_r2b cfib_vtap cfib_vptat cfib_sw1_gate cfib_sw1_near cfib_sw1_far cfib_sw2_gate cfib_sw2_near cfib_sw2_far cfib_sw3_gate cfib_sw3_near cfib_sw3_far cfib_sw4_gate cfib_sw4_near cfib_sw4_far cfib_sw5_gate cfib_sw5_near cfib_sw5_far
 alter @iz_cfib[acmag]=0
 alter @iz_cf[acmag]=1
-ac dec 1 1e6 1e9
+ac dec 3 1e6 1e9
 let cf_vdd = v(vdd)
 let cf_va = v(xdut.xcore.va)
 let cf_vb = v(xdut.xcore.vb)

@@ -59,13 +59,18 @@ def main():
 def prepare(folder, deck, lines):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    pdk = Path(os.environ["PDK_ROOT"], "ihp-sg13g2")
-    init = (pdk / "libs.tech/ngspice/.spiceinit").read_text()
-    init += f"\nset num_threads=1\nset ng_nomodcheck\nsetcs sourcepath = ( $sourcepath {ROOT} )\n"
-    (folder / ".spiceinit").write_text(init)
+    write_init(folder)
     (folder / "corner.inc").write_text("\n".join(lines) + "\n")
     shutil.copy(deck, folder / deck.name)
     return folder
+
+
+def write_init(folder):
+    """The kit's .spiceinit with one thread and the project's root on the source path."""
+    pdk = Path(os.environ["PDK_ROOT"], "ihp-sg13g2")
+    init = (pdk / "libs.tech/ngspice/.spiceinit").read_text()
+    init += f"\nset num_threads=1\nset ng_nomodcheck\nsetcs sourcepath = ( $sourcepath {ROOT} )\n"
+    (Path(folder) / ".spiceinit").write_text(init)
 
 
 def simulate(folder, deck_name, timeout):

@@ -1,6 +1,6 @@
 # Filter area and ripple shift
 
-The filters CQ, CFI and CF in ptat_core are sized by sizing/filters.py from a rectification model whose node ripple is measured, not estimated. benches/blocks/ripple_ac.sp runs both sensors with 1 V of ac on the supply behind each 10 ohm feed, one point a decade from 1 MHz to 1 GHz, at tt, slow and fast and at 3.0 and 3.5 V (six runs of about 35 s). The same deck drives 1 A of ac across the place of each filter capacitor in turn, so the script can change any filter by the compensation theorem and keep the rest of the network exact. `make sizing` runs the six decks before the script, and a missing or garbled output stops the script. The script reads the filter values from ip/ptat_core.sp, so it follows the netlist as it stands.
+The filters CQ, CFI and CF in ptat_core are sized by sizing/filters.py from a rectification model whose node ripple is measured, not estimated. benches/blocks/ripple_ac.sp runs both sensors with 1 V of ac on the supply behind each 10 ohm feed, three points a decade from 1 MHz to 1 GHz (the sizing reads the four decade points), at tt, slow and fast and at 3.0 and 3.5 V (six runs of about 35 s). The same deck drives 1 A of ac across the place of each filter capacitor in turn, so the script can change any filter by the compensation theorem and keep the rest of the network exact. `make sizing` runs the six decks before the script, and a missing or garbled output stops the script. The script reads the filter values from ip/ptat_core.sp, so it follows the netlist as it stands.
 
 ## Model
 
