@@ -226,3 +226,30 @@ def test_ripple_table_sets_transistor_points_beside_the_model():
     lines = table.splitlines()
     assert "| +0.0360 |" in lines[2] and "-0.0400" in lines[2]
     assert lines[3].endswith("| -0.4700 |  |")
+
+
+def test_corner_include_replaces_the_supply_and_adds_the_cells():
+    text = bench.corner_include(CASES / "model_header.spice", CASES / "model_table.txt", replace={"vdd": 3.0},
+                                extra=".param fripple=1e8\n")
+    lines = text.splitlines()
+    assert ".param vdd=3.0" in lines and ".param vdd=3.3" not in lines
+    assert lines[-2] == f".include {(CASES / 'model_table.txt').resolve()}"
+    assert lines[-1] == ".param fripple=1e8"
+
+
+def test_deck_body_drops_the_title_and_the_corner_include(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title line\n.include corner.inc\nvdd vdd 0 1\n.end\n")
+    assert bench.deck_body(deck) == "vdd vdd 0 1\n.end\n"
+
+
+def test_kit_mismatch_coefficients_are_read_and_a_missing_file_fails(tmp_path):
+    lib = tmp_path / "mismatch.lib"
+    lib.write_text(".param sg13g2_hv_nmos_delvto_mm  = 0.007\n.param sg13g2_hv_nmos_factuo_mm  = 0.005\n"
+                   ".param sg13g2_hv_pmos_delvto_mm  = 0.0045\n.param sg13g2_hv_pmos_factuo_mm  = 0.004\n")
+    assert bench.read_kit_mismatch(lib) == {"nmos": (0.007, 0.005), "pmos": (0.0045, 0.004)}
+    with pytest.raises(bench.BenchError):
+        bench.read_kit_mismatch(tmp_path / "missing.lib")
+    lib.write_text(".param sg13g2_hv_nmos_delvto_mm  = 0.007\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_kit_mismatch(lib)
