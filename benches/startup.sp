@@ -27,7 +27,7 @@ xadc IBIAS_LOAD IBIAS_LOAD 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u
 * no transient fallback for an operating point
 * a failed op must stop the run, because a fallback leaves the start-up loop in any state
 optran 1 1 1 0 10u 0
-save v(vptat) i(vsup) i(vibias) v(xdut.pcas)
+save v(vptat) v(vdd) i(vsup) i(vibias) v(xdut.pcas)
 set complete = 1
 
 * the en case holds its steps to 50 ns, because at 100 ns the npn13G2 stopped it with timestep too small near zero current
@@ -50,6 +50,11 @@ let ramp_pct = 100 * abs(ramp_v - ramp_final_v) / ramp_final_v + 100 * ramp_dead
 let idd = 1e6 * (-supply_a - bias_a)
 set ramp_result = "$&ramp_pct"
 set idd_result = "$&idd"
+
+* ramp waveform for the datasheet plot, one time column to keep the file near 150 kB
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vdd) v(vptat)
 
 * restart after en low at a steady supply
 * en stays low from power-up for 2 ms, so pcas and the other floating nodes drift to their en-low state
