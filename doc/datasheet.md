@@ -1,0 +1,123 @@
+# caution_therm datasheet (draft)
+
+caution_therm is a PTAT temperature sensor for the laser-driver and SerDes die of an optical transceiver, built in IHP SG13G2. It gives a voltage VPTAT of about 4.0 mV/K (1.20 V at 27 C) to a neighbouring ADC and sources a PTAT bias current IBIAS into the same ADC. The core is a delta-VBE loop of npn13G2 at a 1:8 density ratio with a cascoded sg13_hv PMOS mirror, closed by a folded-cascode amplifier. VPTAT is taken from a 32-tap trim string in the output branch and driven onto the ADC's sampling capacitor by a two-stage Miller buffer.
+
+A 100 mV peak supply ripple at 1, 10 and 100 MHz and 1 GHz shifts the reading by at most 0.25 C (0.223 C worst in run 5, extracted core). A plain delta-VBE loop rectifies such ripple, because the square-law devices and the junctions turn gate-source and base-emitter ripple into a DC shift of current. caution_therm removes that shift with RC gate-source low-pass filters on the mirror gates (RF, CF), on the loop amplifier inputs (RFI, CFI) and on the trim switches' select rail (VSEL), with a capacitor on the amplifier's input tail (CTAIL) and with capacitors across the two core junctions (CQ). All of them are placed in the drawn core, ptat_core.
+
+This draft is written from sign-off run 5 (`.ci/run` on a clean clone, `signoff run signoff/caution_therm.toml`, commit 51ec7f4). The plots will be redrawn from the final run.
+
+## Block diagram
+
+```
+ VDD ---+-------------+---------------------+------------------+
+        |             |                     |                  |
+     startup      ptat_core (drawn)      loop_ota          out_buffer
+   (PGATE, PCAS,   Q1, Q2, R1, mirror,   folded cascode    two-stage Miller
+    ENB)           RF/CF, RFI/CFI, CQ     INP INN -> CTRL   VTAP -> VPTAT ---> VPTAT (2 pF)
+        |             |    |                                   ^
+  EN ---+             |    +-- IOUT --> trim_mux (32 taps) ----+
+                      |                 TRIM4..TRIM0
+                      +-- IBIAS -----------------------------------------------> IBIAS (ADC diode)
+```
+
+The drawn core measures 373.5 um by 146.0 um (54532 um2, `signoff run signoff/ptat_core.toml` of run 5, doc/layout.md).
+
+![ptat_core as drawn](../layout/ptat_core.png)
+
+## Pins
+
+| Pin | Direction | Description |
+| --- | --- | --- |
+| VDD | supply | 3.0 to 3.6 V |
+| VSS | ground | substrate and return |
+| EN | input | enable, static VDD-level CMOS, high is on |
+| TRIM4..TRIM0 | input | static slope trim, VDD-level, code 16 nominal |
+| VPTAT | output | PTAT voltage, S_nom = 4.00347 mV/K |
+| IBIAS | output | PTAT current sourced into the ADC |
+
+## Operating conditions
+
+| Parameter | Condition |
+| --- | --- |
+| Supply VDD | 3.0 to 3.6 V from a 10 ohm source |
+| Junction temperature | -40 to 125 C |
+| VPTAT load | 2 pF (the ADC's sampling capacitor) |
+| IBIAS load | the ADC's diode-connected sg13_hv_nmos (4 um / 2 um) |
+
+## Electrical characteristics
+
+The corners are tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). Minimum and maximum are taken over the three corners and, where the Samples column says so, over 30 fixed-seed mismatch samples at each corner. Typical is tt without mismatch, and for the ripple rows the worst point at tt. Every figure is from run 5 unless the row says otherwise. "Extracted core" means that ptat_core is simulated from its extracted netlist (capacitance only) and loop_ota, startup, trim_mux and out_buffer from their schematics; the sign-off table calls these runs schematic because not every cell is drawn.
+
+| Parameter | Min | Typ | Max | Unit | Samples | Netlist |
+| --- | --- | --- | --- | --- | --- | --- |
+| VPTAT at 27 C, trimmed code | 1.1988 | 1.2011 | 1.2043 | V | yes | extracted core |
+| VPTAT slope, -40 to 125 C end points | 3.957 | 4.003 | 4.052 | mV/K | yes | extracted core |
+| Trim code found at 27 C | 9 | 16 | 28 | | yes | extracted core |
+| Error from the nominal line after the 27 C trim, -40 to 125 C (limit 2.0) | 0.055 | 0.095 | 1.32 | C | yes | extracted core |
+| Shift under 100 mV peak ripple, 1 MHz to 1 GHz, VDD 3.0 and 3.5 V (limit 0.25) | 0.00053 | 0.187 | 0.223 | C | no | extracted core |
+| Supply EMIRR, 100 mV peak, 1 MHz to 1 GHz | 41.0 | 42.5 | 93.5 | dB | no | extracted core |
+| Same shift without the filters (caution_therm_plain, for comparison) | 0.0080 | 4.94 | 6.86 | C | no | schematic |
+| DC supply sensitivity, 3.0 to 3.6 V, per 100 mV (limit 0.1) | 0.00022 | 0.00027 | 0.032 | C | no | extracted core |
+| VPTAT error 20 us after a 10 us supply ramp, or 10 us after EN rises (limit 1) | 0.0098 | 0.020 | 0.22 | % | no | extracted core |
+| Supply current, IBIAS excluded (limit 100 at tt) | 46.6 | 65.6 | 95.1 | uA | no | extracted core |
+| IBIAS into the ADC diode | 7.25 | 10.19 | 14.77 | uA | no | extracted core |
+| Core loop phase margin (limit 50) | 62.7 | 62.7 | 63.1 | deg | no | extracted core |
+| Core loop unity-gain frequency | 281 | 302 | 307 | kHz | no | extracted core |
+| Buffer phase margin into 2 pF (limit 50) | 77.2 | 78.9 | 79.1 | deg | no | extracted core |
+| Buffer unity-gain frequency | 2.93 | 3.42 | 3.74 | MHz | no | extracted core |
+| Output noise, 1 Hz to 10 kHz, .noise estimate | 0.025 | 0.029 | 0.035 | C rms | no | extracted core |
+| Model against transistors, VPTAT from -40 to 125 C (model.max_error_c, limit 0.3) | not yet run | not yet run | not yet run | C | | model |
+| Model over transistors, rectified shift (model.rect_ratio, 0.5 to 2) | not yet run | not yet run | not yet run | | | model |
+
+The two model rows are placeholders. The model is not built, and its figures will come from a later run.
+
+Supply current and IBIAS are read at the end of the start-up bench's ramp case, so their minimum is at slow (-40 C, 3.0 V) and their maximum at fast (125 C, 3.6 V). The largest temperature error is a fast-corner sample (sample 18), and the nominal fast corner reads 0.59 C. The smallest EMIRR is at slow, 1 GHz and 3.0 V, and EMIRR is 20 log10(100 mV / |shift x S_nom|).
+
+## Trim
+
+The slope is trimmed once, at 27 C. The code is searched with a binary search on TRIM4..TRIM0, most significant bit first: a trial code is kept when VPTAT is at or below the target S_nom x 300.15 K (1.20164 V), and the result is then compared with the next code up, keeping the one whose VPTAT is nearer the target. S_nom is the value in benches/params.sp, and the search is the one in benches/function.sp. The residual offset VPTAT(27 C) - S_nom x 300.15 K is stored with the code and subtracted from every later reading, so the temperature is (VPTAT - offset) / S_nom - 273.15 K.
+
+A higher code raises VPTAT. One step is about 0.45 % of the slope (0.445 to 0.455 % at the corner crossings, `make crossings`, schematic trim_mux, doc/corner_crossings.md), and the search found codes from 9 to 28 over the 90 mismatch samples of run 5.
+
+## Integration
+
+- VPTAT is designed for the 2 pF sampling load. A larger or resistive load has not been simulated.
+- IBIAS must be returned to VSS through the ADC's own diode. The intended compliance is 0 to VDD - 0.7 V, but no bench sweeps the IBIAS voltage, so the compliance has not been verified.
+- EN and TRIM4..TRIM0 are static VDD-level inputs, driven through 1 kohm in the benches. No bench changes the code while the sensor runs.
+- With EN low, PGATE is pulled to VDD, so every mirror branch including IBIAS is off, and VPTAT is pulled to VSS (2.2 nV at the end of the start-up bench's 2 ms EN-low phase at tt).
+- VPTAT is within 1 % of its final value 20 us after the start of a 10 us supply ramp with EN tied to VDD, and 10 us after EN rises at a steady supply (worst 0.22 %, slow).
+- During the supply ramp VPTAT overshoots to about 2 V at slow and 1.9 V at tt before it settles (start-up plot below). Readings taken in the first 20 us after the ramp starts are not valid.
+
+## Devices above the process rating
+
+The sg13_hv devices are rated for 3.3 V, while VDD reaches 3.6 V. The stress run `python3 benches/blocks/run.py benches/blocks/startup_stress.sp --corner fast` (3.6 V, 125 C, schematic, doc/startup.md) ramps the supply, holds EN low for 500 us and raises it again. It found the following devices above 3.3 V. Their ratings have not yet been checked against the process specification.
+
+| Device | Cell | Voltage above 3.3 V | Condition |
+| --- | --- | --- | --- |
+| EN inverter PMOS and NMOS (xmenp, xmenn) | startup | Vgs 3.60 V, Vds 3.60 V | static input |
+| trim input gates, bits 0 to 4 | trim_mux | Vgs 3.60 V, Vds up to 3.66 V | static input |
+| power-down switches xmref, xmpoff, xmxoff | startup | Vgs 3.60 V | EN low or high |
+| power-down switch XMEN | loop_ota | Vgs 3.60 V | EN low or high |
+| power-down switch xoff_out | out_buffer | Vgs 3.60 V | EN low or high |
+| buffer switch xswitch | out_buffer | Vds 3.61 V | EN low |
+| PGATE and PCAS injectors, upper devices | startup | Vds 3.59 V | EN low |
+| detector cascode xmsb | startup | Vds 3.48 V | EN low |
+| current limit output xmlp | startup | Vds 3.54 V | PCAS pulled down at start-up |
+
+The off stacks do not share the rail evenly because leakage sets their middle node near one end. The trim pass switches stay at or below 3.26 V above the string, because their select rail VSEL is filtered.
+
+## Plots
+
+The plots were drawn by `python3 scripts/datasheet_plots.py --runs RUN` from run 5's folders, except the start-up plot. Run 5's start-up bench wrote no waveform, so that plot was drawn from three runs of `signoff sim signoff/caution_therm.toml startup --corner tt|slow|fast --samples 0` at commit e21ed59 (extracted core), whose printed figures equal run 5's at all three corners. Each `signoff sim` replaces build/signoff/caution_therm.sim.startup, so the three corner folders were copied into build/datasheet_startup and passed with `--startup-runs`. Every plot names its source folder.
+
+![VPTAT and its error after the 27 C trim](plots/vptat.png)
+
+![Ripple shift and supply EMIRR](plots/ripple.png)
+
+In the ripple plot, solid lines are the filtered sensor (extracted core) and dotted lines the plain sensor (schematic). The dashed line is the 0.25 C limit (40 dB).
+
+![Start-up on a 10 us supply ramp](plots/startup.png)
+
+![Core loop gain](plots/loop.png)
+
+![Output buffer loop gain](plots/buffer.png)
