@@ -47,8 +47,8 @@ The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and 
 | supply_current, ADC bias excluded (uA) | at most 100 at tt | 65.57 | | | met, extracted core |
 | noise, 1 Hz to 10 kHz, .noise estimate (C rms) | stretch, 0.05 | 0.0285 | 0.0246 | 0.0346 | printed, extracted core |
 | collector_emitter, largest npn13G2 VCE from -40 to 125 C (V) | at most 1.0 | | 0.783 (worst) | | met, extracted core (signoff/ptat_core.toml) |
-| model_agreement (C) | at most 0.3 | | | | the model is not built |
-| rectification_model (ratio) | stretch, 0.5 to 2 | | | | the model is not built |
+| model_agreement, model against transistors on VPTAT at the transistors' code (C) | at most 0.3 | 0.0157 | 0.0133 | 0.0108 | met, model against extracted core |
+| rectification_model, model over transistors, plain sensor, 3.0 V, 100 MHz | stretch, 0.5 to 2 | 1.64 | 0.820 | 1.03 | printed, model against schematic |
 
 The drawn core against the schematic's estimates (extracted netlist of commit 51ec7f4, capacitance only):
 
@@ -99,6 +99,8 @@ Runs outside CI, each recorded in doc/ with its command:
 | `make crossings CORES=3,6` | every block's shortest bench at the corner crossings | doc/corner_crossings.md |
 | `make noise-contributors` | output noise by device at tt and fast | doc/noise.md |
 | `make contributors` | error spread at 125 C by mismatch group, 30 seeds at tt and fast | doc/error_contributors.md |
+| `make model-yield` | the model's error after the trim over 1000 mismatch draws a corner | doc/model.md |
+| `make model-ripple` | the model's ripple shift at three points a decade beside the transistor points | doc/model.md |
 
 ## Required tools
 
@@ -115,7 +117,8 @@ Runs outside CI, each recorded in doc/ with its command:
 | benches/ | the sign-off testbenches and their post-processing, benches/blocks/ the block testbenches |
 | sizing/ | gm/ID table sweeps and the sizing scripts |
 | layout/ | the gdstk script of the drawn core, its four block scripts, the kit device cells it places, and a picture of the core |
+| model/ | the sensor's equations, the model bench that fits and checks them, its block decks and the records made from it |
 | scripts/ | the generator of ptat_core_plain and the ripple sweep |
 | signoff/ | the sign-off configuration, the equal copy of the locked limits, and the pending list |
 | doc/ | block pages, the design review table and notes on each design failure |
-| tests/ | tests of the project's own measurement code, with their inputs in tests/cases/, and the planted fault in tests/faults/ |
+| tests/ | tests of the project's own measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
