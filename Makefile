@@ -4,7 +4,7 @@ CONFIG := signoff/caution_therm.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all test typical gmid sizing netlists layout layout-png bench blocks ripple-sweep contributors crossings noise-contributors model-yield model-ripple signoff clean
+.PHONY: all test typical gmid sizing netlists layout layout-png bench blocks ripple-sweep contributors crossings noise-contributors model-yield model-ripple datasheet signoff clean
 
 all: netlists test
 
@@ -95,6 +95,10 @@ model-yield:
 
 model-ripple: $(RIPPLE_AC)
 	$(PYTHON) model/records.py ripple --ac build/blocks --runs $(MODEL_RUNS)/ripple --csv build/model/ripple_sweep.csv
+
+# the datasheet's plots from the last sign-off run, with the model's ripple sweep beside it
+datasheet: model-ripple
+	$(PYTHON) scripts/datasheet_plots.py --runs build/signoff/caution_therm --model-sweep build/model/ripple_sweep.csv --out doc/plots
 
 signoff: netlists
 	$(SIGNOFF) run $(CONFIG)

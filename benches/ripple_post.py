@@ -143,6 +143,41 @@ def analyse(path, snom):
     return figures
 
 
+def read_post(path):
+    """Every figure that a ripple run's post.log prints, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise RippleError(f"{path}: missing")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RippleError(f"{path}: unreadable value in '{line.strip()}'") from None
+    return figures
+
+
+RUN_FOLDER = re.compile(r"^(tt|slow|fast)_fripple_([0-9.eE+-]+)_vdd_([0-9.]+)$")
+
+
+def ripple_runs(folder):
+    """(corner, frequency, supply, figures) of every run folder of the ripple bench."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise RippleError(f"{folder}: missing")
+    runs = []
+    for run in sorted(folder.iterdir()):
+        if not run.is_dir():
+            continue
+        match = RUN_FOLDER.match(run.name)
+        if not match:
+            raise RippleError(f"{run}: not a corner_fripple_F_vdd_V folder")
+        runs.append((match.group(1), float(match.group(2)), float(match.group(3)), read_post(run / "post.log")))
+    return runs
+
+
 def report(figures):
     lines = [f"{name} = {figures[name]:.6g}" for name in
              ("shift_c", "shift_plain_c", "half1_c", "half2_c", "half1_plain_c", "half2_plain_c")]

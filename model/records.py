@@ -4,7 +4,6 @@ ripple shift over frequency beside the transistors' points."""
 import argparse
 import csv
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -14,12 +13,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import sensor  # noqa: E402
 from sizing import filters  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+import ripple_post  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
 ERROR_LIMIT_C = 2.0
 SWEEP_CELSIUS = np.arange(-40.0, 126.0, 1.0)
 RIPPLE_CASES = [(corner, vdd) for corner in CORNERS for vdd in ("3.0", "3.5")]
-FOLDER = re.compile(r"^(tt|slow|fast)_fripple_([0-9.e+]+)_vdd_([0-9.]+)$")
 
 
 class RecordError(Exception):
@@ -64,28 +64,22 @@ def yield_table(runs, count, seed):
 
 # ripple sweep
 
-def read_post(path):
-    """Signed filtered and plain shifts in C from a ripple run's post.log."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: missing")
-    values = dict(re.findall(r"^(\w+) = (\S+)$", path.read_text(), flags=re.MULTILINE))
+def signed_shifts(figures, where):
+    """Signed filtered and plain shifts in C, the means of a ripple run's two half windows."""
     try:
-        return tuple((float(values[f"half1{name}_c"]) + float(values[f"half2{name}_c"])) / 2
-                     for name in ("", "_plain"))
-    except (KeyError, ValueError):
-        raise RecordError(f"{path}: no readable half-window shifts") from None
+        return tuple((figures[f"half1{name}_c"] + figures[f"half2{name}_c"]) / 2 for name in ("", "_plain"))
+    except KeyError:
+        raise RecordError(f"{where}: no half-window shifts") from None
 
 
 def transistor_points(runs):
-    """(corner, vdd, frequency) -> (filtered, plain) from the ripple bench's run folders."""
-    points = {}
-    for folder in sorted(Path(runs).iterdir()) if Path(runs).is_dir() else []:
-        match = FOLDER.match(folder.name)
-        if match:
-            corner, frequency, vdd = match.groups()
-            points[(corner, f"{float(vdd):.1f}", float(frequency))] = read_post(folder / "post.log")
-    return points
+    """(corner, vdd, frequency) -> signed (filtered, plain) from the ripple bench's run folders."""
+    try:
+        found = ripple_post.ripple_runs(runs)
+    except ripple_post.RippleError as error:
+        raise RecordError(str(error)) from None
+    return {(corner, f"{vdd:.1f}", frequency): signed_shifts(figures, f"{runs}/{corner} at {frequency:g} Hz")
+            for corner, frequency, vdd, figures in found}
 
 
 def model_sweep(ac_root, netlist, params):

@@ -3,7 +3,6 @@
 import argparse
 import csv
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from loop_gain import LoopGainError, loop_gain, margins, read_probe  # noqa: E402
+import ripple_post  # noqa: E402
 from ripple_post import RippleError, read_snom  # noqa: E402
 from vptat_table import TableError, error_c, read_sweep  # noqa: E402
 
@@ -20,7 +20,6 @@ COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 PLOTS = ("vptat", "ripple", "startup", "loop", "buffer")
 RIPPLE_PEAK_V = 0.1
 RIPPLE_LIMIT_C = 0.25
-RIPPLE_FOLDER = re.compile(r"^(tt|slow|fast)_fripple_([0-9.eE+-]+)_vdd_([0-9.]+)$")
 STARTUP_HEADER = ["time", "v(vdd)", "v(vptat)"]
 STARTUP_MIN_ROWS = 10
 MODEL_COLUMNS = ["corner", "vdd", "frequency_hz", "filtered_c", "plain_c"]
@@ -56,41 +55,35 @@ def corner_file(runs, bench, name):
 
 
 def read_post(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: missing")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise PlotError(f"{path}: unreadable value in '{line.strip()}'") from None
-    shifts = []
+    """The filtered and plain shifts (C) that a ripple run's post.log prints."""
+    try:
+        figures = ripple_post.read_post(path)
+    except RippleError as error:
+        raise PlotError(str(error)) from None
+    return shifts(figures, path)
+
+
+def shifts(figures, where):
+    values = []
     for name in ("shift_c", "shift_plain_c"):
         if name not in figures:
-            raise PlotError(f"{path}: no {name}")
+            raise PlotError(f"{where}: no {name}")
         if not (math.isfinite(figures[name]) and figures[name] > 0):
-            raise PlotError(f"{path}: {name} = {figures[name]} is not a shift")
-        shifts.append(figures[name])
-    return tuple(shifts)
+            raise PlotError(f"{where}: {name} = {figures[name]} is not a shift")
+        values.append(figures[name])
+    return tuple(values)
 
 
 def read_ripple_runs(runs):
     folder = Path(runs) / "spec" / "ripple"
-    if not folder.is_dir():
-        raise PlotError(f"{folder}: missing")
+    try:
+        found = ripple_post.ripple_runs(folder)
+    except RippleError as error:
+        raise PlotError(str(error)) from None
     points = []
-    for run in sorted(folder.iterdir()):
-        if not run.is_dir():
-            continue
-        match = RIPPLE_FOLDER.match(run.name)
-        if not match:
-            raise PlotError(f"{run}: not a corner_fripple_F_vdd_V folder")
-        filtered, plain = read_post(run / "post.log")
-        points.append({"corner": match.group(1), "frequency_hz": float(match.group(2)),
-                       "vdd": float(match.group(3)), "filtered_c": filtered, "plain_c": plain})
+    for corner, frequency, vdd, figures in found:
+        filtered, plain = shifts(figures, f"{folder}/{corner} at {frequency:g} Hz, {vdd:g} V")
+        points.append({"corner": corner, "frequency_hz": frequency, "vdd": vdd, "filtered_c": filtered, "plain_c": plain})
     if not points:
         raise PlotError(f"{folder}: no ripple runs")
     for corner, vdd in {(point["corner"], point["vdd"]) for point in points}:

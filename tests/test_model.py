@@ -191,14 +191,25 @@ def test_draws_are_fixed_by_the_seed():
 from model import records  # noqa: E402
 
 
-def test_read_post_gives_signed_means_of_the_half_windows():
-    assert records.read_post(CASES / "model_post.log") == pytest.approx((-0.185, -4.95))
+def test_signed_shifts_are_the_means_of_the_half_windows():
+    figures = records.ripple_post.read_post(CASES / "model_post.log")
+    assert records.signed_shifts(figures, "case") == pytest.approx((-0.185, -4.95))
 
 
-@pytest.mark.parametrize("name", ["model_post_short.log", "missing.log"])
-def test_read_post_refuses_a_short_or_missing_log(name):
+def test_signed_shifts_refuse_a_short_log():
     with pytest.raises(records.RecordError):
-        records.read_post(CASES / name)
+        records.signed_shifts(records.ripple_post.read_post(CASES / "model_post_short.log"), "case")
+
+
+def test_transistor_points_read_every_run_folder(tmp_path):
+    for name in ("tt_fripple_100000000.0_vdd_3.0", "slow_fripple_1000000000.0_vdd_3.5"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "post.log").write_text((CASES / "model_post.log").read_text())
+    points = records.transistor_points(tmp_path)
+    assert set(points) == {("tt", "3.0", 1e8), ("slow", "3.5", 1e9)}
+    (tmp_path / "odd").mkdir()
+    with pytest.raises(records.RecordError):
+        records.transistor_points(tmp_path)
 
 
 @pytest.mark.parametrize("name", ["model_parameters_short.json", "model_table.txt", "missing.json"])
