@@ -1,10 +1,8 @@
-# caution_therm datasheet (draft)
+# caution_therm datasheet
 
-caution_therm is a PTAT temperature sensor for the laser-driver and SerDes die of an optical transceiver, built in IHP SG13G2. It gives a voltage VPTAT of about 4.0 mV/K (1.20 V at 27 C) to a neighbouring ADC and sources a PTAT bias current IBIAS into the same ADC. The core is a delta-VBE loop of npn13G2 at a 1:8 density ratio with a cascoded sg13_hv PMOS mirror, closed by a folded-cascode amplifier. VPTAT is taken from a 32-tap trim string in the output branch and driven onto the ADC's sampling capacitor by a two-stage Miller buffer.
+caution_therm is a PTAT temperature sensor for the laser-driver and SerDes die of an optical transceiver, built in IHP SG13G2. It gives a voltage VPTAT of about 4.0 mV/K (1.20 V at 27 C) to a neighbouring ADC and sources a PTAT bias current IBIAS into the same ADC. The core is a delta-VBE loop of npn13G2 in a 1:8 common-centroid array (4 and 32 devices, with Q1's branch at three units of current, a density ratio of 24) with a cascoded sg13_hv PMOS mirror, closed by a folded-cascode amplifier. VPTAT is taken from a 32-tap trim string in the output branch and driven onto the ADC's sampling capacitor by a two-stage Miller buffer.
 
 A 100 mV peak supply ripple at 1, 10 and 100 MHz and 1 GHz shifts the reading by at most 0.25 C (0.223 C worst in run 5, extracted core). A plain delta-VBE loop rectifies such ripple, because the square-law devices and the junctions turn gate-source and base-emitter ripple into a DC shift of current. caution_therm removes that shift with RC gate-source low-pass filters on the mirror gates (RF, CF), on the loop amplifier inputs (RFI, CFI) and on the trim switches' select rail (VSEL), with a capacitor on the amplifier's input tail (CTAIL) and with capacitors across the two core junctions (CQ). All of them are placed in the drawn core, ptat_core.
-
-This draft is written from sign-off run 5 (`.ci/run` on a clean clone, `signoff run signoff/caution_therm.toml`, commit 51ec7f4). The plots will be redrawn from the final run.
 
 ## Block diagram
 
@@ -66,10 +64,11 @@ The corners are tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors 
 | Buffer phase margin into 2 pF (limit 50) | 77.2 | 78.9 | 79.1 | deg | no | extracted core |
 | Buffer unity-gain frequency | 2.93 | 3.42 | 3.74 | MHz | no | extracted core |
 | Output noise, 1 Hz to 10 kHz, .noise estimate | 0.025 | 0.029 | 0.035 | C rms | no | extracted core |
-| Model against transistors, VPTAT from -40 to 125 C (model.max_error_c, limit 0.3) | not yet run | not yet run | not yet run | C | | model |
-| Model over transistors, rectified shift (model.rect_ratio, 0.5 to 2) | not yet run | not yet run | not yet run | | | model |
+| Model against transistors, VPTAT from -40 to 125 C at the transistors' code (model.max_error_c, limit 0.3) | 0.0108 | 0.0157 | 0.0157 | C | no | model against extracted core |
+| Model over transistors, rectified shift of the plain sensor at 3.0 V and 100 MHz (model.rect_ratio, stretch 0.5 to 2) | 0.820 | 1.64 | 1.64 | | no | model against schematic |
+| Error after the 27 C trim over 1000 mismatch draws a corner (`make model-yield`) | | 0.439 mean | 1.95 worst | C | draws | model |
 
-The two model rows are placeholders. The model is not built, and its figures will come from a later run.
+The model rows come from `signoff sim signoff/caution_therm.toml model --corner C --samples 0` at each corner and `python3 model/records.py yield` on their fits (doc/model.md).
 
 Supply current and IBIAS are read at the end of the start-up bench's ramp case, so their minimum is at slow (-40 C, 3.0 V) and their maximum at fast (125 C, 3.6 V). The largest temperature error is a fast-corner sample (sample 18), and the nominal fast corner reads 0.59 C. The smallest EMIRR is at slow, 1 GHz and 3.0 V, and EMIRR is 20 log10(100 mV / |shift x S_nom|).
 
@@ -82,7 +81,7 @@ A higher code raises VPTAT. One step is about 0.45 % of the slope (0.445 to 0.45
 ## Integration
 
 - VPTAT is designed for the 2 pF sampling load. A larger or resistive load has not been simulated.
-- IBIAS must be returned to VSS through the ADC's own diode. The intended compliance is 0 to VDD - 0.7 V, but no bench sweeps the IBIAS voltage, so the compliance has not been verified.
+- IBIAS is sourced from two cascoded mirror units and must be returned to VSS through the ADC's own diode. Over 0 to VDD - 0.7 V on the pin it changes by 0.088 % at tt, 0.0067 % at slow and 0.29 % at fast, and VPTAT by under 0.03 uV (`python3 benches/blocks/run.py benches/blocks/ibias_compliance.sp --corner C`, code 16, schematic core).
 - EN and TRIM4..TRIM0 are static VDD-level inputs, driven through 1 kohm in the benches. No bench changes the code while the sensor runs.
 - With EN low, PGATE is pulled to VDD, so every mirror branch including IBIAS is off, and VPTAT is pulled to VSS (2.2 nV at the end of the start-up bench's 2 ms EN-low phase at tt).
 - VPTAT is within 1 % of its final value 20 us after the start of a 10 us supply ramp with EN tied to VDD, and 10 us after EN rises at a steady supply (worst 0.22 %, slow).
@@ -90,7 +89,7 @@ A higher code raises VPTAT. One step is about 0.45 % of the slope (0.445 to 0.45
 
 ## Devices above the process rating
 
-The sg13_hv devices are rated for 3.3 V, while VDD reaches 3.6 V. The stress run `python3 benches/blocks/run.py benches/blocks/startup_stress.sp --corner fast` (3.6 V, 125 C, schematic, doc/startup.md) ramps the supply, holds EN low for 500 us and raises it again. It found the following devices above 3.3 V. Their ratings have not yet been checked against the process specification.
+The sg13_hv devices are rated for 3.3 V, while VDD reaches 3.6 V. The stress run `python3 benches/blocks/run.py benches/blocks/startup_stress.sp --corner fast` (3.6 V, 125 C, schematic, doc/startup.md) ramps the supply, holds EN low for 500 us and raises it again. It found the following devices above the 3.3 V for which sg13_hv devices are specified. A static input sees its voltage for as long as the supply is up, a power-down switch for as long as EN holds it off or on, and an EN-low stack for as long as EN is low. No lifetime figure for 3.6 V on these devices was taken from the kit's documents, so the list is for the integrator's reliability review.
 
 | Device | Cell | Voltage above 3.3 V | Condition |
 | --- | --- | --- | --- |
