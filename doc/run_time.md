@@ -4,7 +4,7 @@ The critical path of `.ci/run` is the ripple bench at 1 GHz: both sensors in one
 
 ## Clean-clone runs
 
-Every run is `.ci/run` in a fresh clone with an empty HOME on this machine's eight cores, schematic throughout.
+Every run is `.ci/run` in a fresh clone with an empty HOME on this machine's eight cores.
 
 | Run | Commit | Started | .ci/run | signoff run | Longest deck | Deck started after the sign-off began |
 | --- | --- | --- | --- | --- | --- | --- |
