@@ -72,7 +72,7 @@ revision. Figures are schematic and name the run that made them. Runs written as
      - medium
      - RFI is rppd, and the pole stays at least eight times above the loop's unity-gain
        frequency at tt.
-     - Row loop_phase_margin at every corner. Met in the same run: 62.62 deg at tt, 63.05 deg at slow, 62.93 deg at fast. With the core change R1 is 16.5 kOhm, and the RFI/CFI pole is 3.15 MHz counting gate-source capacitance alone (10.2 times the 308 kHz crossover at tt) and about 1.5 MHz counting the input device's whole gate capacitance (5.0 times, estimates); listed in signoff/pending as input_filter_pole.
+     - Row loop_phase_margin at every corner. Met in the same run: 62.62 deg at tt, 63.05 deg at slow, 62.93 deg at fast. With the core change R1 is 16.5 kOhm, and the RFI/CFI pole is 3.15 MHz counting gate-source capacitance alone (10.2 times the 308 kHz crossover at tt) and about 1.5 MHz counting the input device's whole gate capacitance (5.0 times, estimates). Measured in the loop (benches/blocks/input_filter_pole.sp, schematic core) the pole is 1.36 MHz, 4.5 times the crossover at tt and 4.6 times at slow, so it falls by 5 % at slow rather than the 1.2 times allowed. Three attempts on the input pair are recorded in doc/failures/input-filter-pole.md; those that reach eight times cost offset beyond its budget, so none is taken. Listed in signoff/pending as input_filter_pole.
    * - 8
      - Function sweep to 125 C at 3.0 V reaches 1.70 V at the top code, above a 1.6 V
        buffer input range.
