@@ -89,7 +89,7 @@ The tests:
 
     make test
 
-`make layout` draws the core into build/gds/ptat_core.gds (doc/layout.md), `make bench BENCH=ripple CORNER=slow` runs one testbench at one corner, `make sizing` rebuilds the gm/ID tables from kit sweeps, runs the ac decks of the rectification model and prints every sizing calculation, and `make signoff` runs the whole sign-off.
+The datasheet is doc/datasheet.md; `make datasheet` redraws its plots from the last sign-off run. The model of the sensor is described in doc/model.md. `make layout` draws the core into build/gds/ptat_core.gds (doc/layout.md), `make bench BENCH=ripple CORNER=slow` runs one testbench at one corner, `make sizing` rebuilds the gm/ID tables from kit sweeps, runs the ac decks of the rectification model and prints every sizing calculation, and `make signoff` runs the whole sign-off.
 
 Runs outside CI, each recorded in doc/ with its command:
 
