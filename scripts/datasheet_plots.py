@@ -219,10 +219,11 @@ def draw_ripple(points, model, snom, folder, label, path):
         axes.plot(frequency, [point["filtered_c"] for point in chosen], linestyle="-", **style)
         axes.plot(frequency, [point["plain_c"] for point in chosen], linestyle=":", markerfacecolor="none",
                   **style)
+    # the model's shifts are signed, the bench's are magnitudes
     for point in model or ():
         for name in ("filtered_c", "plain_c"):
-            if point[name] > 0:
-                axes.plot(point["frequency_hz"], point[name], "x", color=COLOURS[point["corner"]], markersize=4)
+            if point[name] != 0:
+                axes.plot(point["frequency_hz"], abs(point[name]), "x", color=COLOURS[point["corner"]], markersize=3)
     axes.axhline(RIPPLE_LIMIT_C, color="0.3", linewidth=0.8, linestyle="--")
     axes.set_xscale("log")
     axes.set_yscale("log")

@@ -31,7 +31,7 @@ Its main figure is a reading that holds within 0.25 C while 100 mV of supply rip
 
 ## Results
 
-The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and every row below simulates its extracted netlist, with the other blocks as schematics; the sign-off's table calls such a run schematic, because not every cell is drawn. The figures come from the sign-off of one `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/caution_therm.toml`, run 5, commit 51ec7f4, started at 21:16 on 2026-12-25, 36.4 minutes in all), unless the row names another run. Corners: tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). The same run's `signoff run signoff/ptat_core.toml` ended in SIGNOFF PASS: DRC, LVS, extraction, the collector_emitter row and the planted layout fault.
+The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and every row below simulates its extracted netlist, with the other blocks as schematics; the sign-off's table calls such a run schematic, because not every cell is drawn. The figures come from the sign-off of one `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/caution_therm.toml`, run 6, commit e76ee9c, started at 00:08 on 2026-12-26, 44.5 minutes in all), unless the row names another run. Every figure that run 5 (commit 51ec7f4) also made is equal in both runs. Corners: tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). Both sign-offs of the run ended in SIGNOFF PASS: signoff/caution_therm.toml with every row and both planted circuit faults, and signoff/ptat_core.toml with DRC, LVS, extraction, the collector_emitter row and the planted layout fault.
 
 | Row | Limit | tt | slow | fast | State |
 | --- | --- | --- | --- | --- | --- |
@@ -77,7 +77,7 @@ Ripple shift of the filtered sensor at each point (extracted core), with the pla
 | fast, 3.0 V | 0.0372 (0.0359) | 0.0378 (0.0293) | 0.0708 (0.483) | 0.162 (2.91) |
 | fast, 3.5 V | 0.0174 (0.0178) | 0.0102 (0.0273) | 0.0355 (0.0981) | 0.155 (3.15) |
 
-On the schematic every filtered point was the core junction path alone, with Q1's base-emitter ripple from the loop amplifier's tail as its source (doc/failures/ripple-attempts.md); the drawn core adds the supply ripple that its wiring couples onto VA, which sets the 1 GHz points (0.144 C at slow on the schematic, 0.223 C extracted; doc/failures/extracted-ripple-coupling.md). The plain sensor keeps the trim switch tree's path as well. `make ripple-sweep` runs the bench between the row's frequencies at one corner; at fast and 3.0 V, 1, 2 and 5 points a decade from 1 MHz to 1 GHz, the filtered shift was 0.036 to 0.107 C on the schematic core (doc/ripple_sweep.md); the sweep was not run on the extracted core. The sizing printout (`make sizing`) puts the rectification model beside the ripple bench at tt (doc/filter_area.md). signoff/pending lists every row and part not met or not built. The last line of the sign-off is SIGNOFF OPEN: nothing is signed off until it reads SIGNOFF PASS.
+On the schematic every filtered point was the core junction path alone, with Q1's base-emitter ripple from the loop amplifier's tail as its source (doc/failures/ripple-attempts.md); the drawn core adds the supply ripple that its wiring couples onto VA, which sets the 1 GHz points (0.144 C at slow on the schematic, 0.223 C extracted; doc/failures/extracted-ripple-coupling.md). The plain sensor keeps the trim switch tree's path as well. `make ripple-sweep` runs the bench between the row's frequencies at one corner; at fast and 3.0 V, 1, 2 and 5 points a decade from 1 MHz to 1 GHz, the filtered shift was 0.036 to 0.107 C on the schematic core (doc/ripple_sweep.md); the sweep was not run on the extracted core. The sizing printout (`make sizing`) puts the rectification model beside the ripple bench at tt (doc/filter_area.md). `make model-ripple` sets the model's shift at three points a decade beside these points (doc/model.md). signoff/pending lists four items that no sign-off row judges and that are still open: the input filter pole against the plan's eight times, the npn13G2 VBE below its model's stated range, an unexplained second DC state of the contributor deck, and a start-up crossing outside CI without a figure.
 
 ## Commands
 

@@ -2,7 +2,7 @@
 
 caution_therm is a PTAT temperature sensor for the laser-driver and SerDes die of an optical transceiver, built in IHP SG13G2. It gives a voltage VPTAT of about 4.0 mV/K (1.20 V at 27 C) to a neighbouring ADC and sources a PTAT bias current IBIAS into the same ADC. The core is a delta-VBE loop of npn13G2 in a 1:8 common-centroid array (4 and 32 devices, with Q1's branch at three units of current, a density ratio of 24) with a cascoded sg13_hv PMOS mirror, closed by a folded-cascode amplifier. VPTAT is taken from a 32-tap trim string in the output branch and driven onto the ADC's sampling capacitor by a two-stage Miller buffer.
 
-A 100 mV peak supply ripple at 1, 10 and 100 MHz and 1 GHz shifts the reading by at most 0.25 C (0.223 C worst in run 5, extracted core). A plain delta-VBE loop rectifies such ripple, because the square-law devices and the junctions turn gate-source and base-emitter ripple into a DC shift of current. caution_therm removes that shift with RC gate-source low-pass filters on the mirror gates (RF, CF), on the loop amplifier inputs (RFI, CFI) and on the trim switches' select rail (VSEL), with a capacitor on the amplifier's input tail (CTAIL) and with capacitors across the two core junctions (CQ). All of them are placed in the drawn core, ptat_core.
+A 100 mV peak supply ripple at 1, 10 and 100 MHz and 1 GHz shifts the reading by at most 0.25 C (0.223 C worst in run 6, extracted core). A plain delta-VBE loop rectifies such ripple, because the square-law devices and the junctions turn gate-source and base-emitter ripple into a DC shift of current. caution_therm removes that shift with RC gate-source low-pass filters on the mirror gates (RF, CF), on the loop amplifier inputs (RFI, CFI) and on the trim switches' select rail (VSEL), with a capacitor on the amplifier's input tail (CTAIL) and with capacitors across the two core junctions (CQ). All of them are placed in the drawn core, ptat_core.
 
 ## Block diagram
 
@@ -18,7 +18,7 @@ A 100 mV peak supply ripple at 1, 10 and 100 MHz and 1 GHz shifts the reading by
                       +-- IBIAS -----------------------------------------------> IBIAS (ADC diode)
 ```
 
-The drawn core measures 373.5 um by 146.0 um (54532 um2, `signoff run signoff/ptat_core.toml` of run 5, doc/layout.md).
+The drawn core measures 373.5 um by 146.0 um (54532 um2, `signoff run signoff/ptat_core.toml` of run 6, doc/layout.md).
 
 ![ptat_core as drawn](../layout/ptat_core.png)
 
@@ -44,7 +44,7 @@ The drawn core measures 373.5 um by 146.0 um (54532 um2, `signoff run signoff/pt
 
 ## Electrical characteristics
 
-The corners are tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). Minimum and maximum are taken over the three corners and, where the Samples column says so, over 30 fixed-seed mismatch samples at each corner. Typical is tt without mismatch, and for the ripple rows the worst point at tt. Every figure is from run 5 unless the row says otherwise. "Extracted core" means that ptat_core is simulated from its extracted netlist (capacitance only) and loop_ota, startup, trim_mux and out_buffer from their schematics; the sign-off table calls these runs schematic because not every cell is drawn.
+The corners are tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). Minimum and maximum are taken over the three corners and, where the Samples column says so, over 30 fixed-seed mismatch samples at each corner. Typical is tt without mismatch, and for the ripple rows the worst point at tt. Every figure is from run 6 (`.ci/run` on a clean clone, `signoff run signoff/caution_therm.toml`, commit e76ee9c, 2026-12-26) unless the row says otherwise; run 5 (commit 51ec7f4) gave the same figures. "Extracted core" means that ptat_core is simulated from its extracted netlist (capacitance only) and loop_ota, startup, trim_mux and out_buffer from their schematics; the sign-off table calls these runs schematic because not every cell is drawn.
 
 | Parameter | Min | Typ | Max | Unit | Samples | Netlist |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -68,7 +68,7 @@ The corners are tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors 
 | Model over transistors, rectified shift of the plain sensor at 3.0 V and 100 MHz (model.rect_ratio, stretch 0.5 to 2) | 0.820 | 1.64 | 1.64 | | no | model against schematic |
 | Error after the 27 C trim over 1000 mismatch draws a corner (`make model-yield`) | | 0.439 mean | 1.95 worst | C | draws | model |
 
-The model rows come from `signoff sim signoff/caution_therm.toml model --corner C --samples 0` at each corner and `python3 model/records.py yield` on their fits (doc/model.md).
+The model rows come from run 6's model bench and `make model-yield` on its fits (doc/model.md).
 
 Supply current and IBIAS are read at the end of the start-up bench's ramp case, so their minimum is at slow (-40 C, 3.0 V) and their maximum at fast (125 C, 3.6 V). The largest temperature error is a fast-corner sample (sample 18), and the nominal fast corner reads 0.59 C. The smallest EMIRR is at slow, 1 GHz and 3.0 V, and EMIRR is 20 log10(100 mV / |shift x S_nom|).
 
@@ -76,7 +76,7 @@ Supply current and IBIAS are read at the end of the start-up bench's ramp case, 
 
 The slope is trimmed once, at 27 C. The code is searched with a binary search on TRIM4..TRIM0, most significant bit first: a trial code is kept when VPTAT is at or below the target S_nom x 300.15 K (1.20164 V), and the result is then compared with the next code up, keeping the one whose VPTAT is nearer the target. S_nom is the value in benches/params.sp, and the search is the one in benches/function.sp. The residual offset VPTAT(27 C) - S_nom x 300.15 K is stored with the code and subtracted from every later reading, so the temperature is (VPTAT - offset) / S_nom - 273.15 K.
 
-A higher code raises VPTAT. One step is about 0.45 % of the slope (0.445 to 0.455 % at the corner crossings, `make crossings`, schematic trim_mux, doc/corner_crossings.md), and the search found codes from 9 to 28 over the 90 mismatch samples of run 5.
+A higher code raises VPTAT. One step is about 0.45 % of the slope (0.445 to 0.455 % at the corner crossings, `make crossings`, schematic trim_mux, doc/corner_crossings.md), and the search found codes from 9 to 28 over the 90 mismatch samples of run 6.
 
 ## Integration
 
@@ -107,13 +107,13 @@ The off stacks do not share the rail evenly because leakage sets their middle no
 
 ## Plots
 
-The plots were drawn by `python3 scripts/datasheet_plots.py --runs RUN` from run 5's folders, except the start-up plot. Run 5's start-up bench wrote no waveform, so that plot was drawn from three runs of `signoff sim signoff/caution_therm.toml startup --corner tt|slow|fast --samples 0` at commit e21ed59 (extracted core), whose printed figures equal run 5's at all three corners. Each `signoff sim` replaces build/signoff/caution_therm.sim.startup, so the three corner folders were copied into build/datasheet_startup and passed with `--startup-runs`. Every plot names its source folder.
+The plots were drawn from run 6's folders with `python3 scripts/datasheet_plots.py --runs build/signoff/caution_therm --model-sweep build/model/ripple_sweep.csv --label "run 6, commit e76ee9c, extracted core"`, after `make model-ripple` in the same clone (`make datasheet` runs both). Every plot names its source folder.
 
 ![VPTAT and its error after the 27 C trim](plots/vptat.png)
 
 ![Ripple shift and supply EMIRR](plots/ripple.png)
 
-In the ripple plot, solid lines are the filtered sensor (extracted core) and dotted lines the plain sensor (schematic). The dashed line is the 0.25 C limit (40 dB).
+In the ripple plot, solid lines are the filtered sensor (extracted core) and dotted lines the plain sensor (schematic). Crosses are the model's shift at three points a decade (doc/model.md), from ac runs of the schematic core, so at 1 GHz the filtered sensor's crosses sit 25 to 35 % below the extracted points. The dashed line is the 0.25 C limit (40 dB).
 
 ![Start-up on a 10 us supply ramp](plots/startup.png)
 

@@ -55,7 +55,7 @@ sensor.noise_c adds the contributors' noise, each integrated from 1 Hz to 10 kHz
 
 ## Results
 
-`signoff sim signoff/caution_therm.toml model --corner C --samples 0` runs of 2026-12-25 between 23:05 and 23:15 (tt in build/signoff/caution_therm.sim.model, slow and fast with `--out build/signoff/model_C`), extracted core, the other blocks schematic:
+The model bench in clean-clone run 6 (`.ci/run`, commit e76ee9c, 2026-12-26), extracted core, the other blocks schematic. Single runs with `signoff sim signoff/caution_therm.toml model --corner C --samples 0` gave the same figures.
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
@@ -80,7 +80,7 @@ The second planted circuit fault (tests/faults/buffer_pair_length.patch, the buf
 
 ## Records
 
-`make model-yield` draws 1000 mismatch samples (seed 1) at each corner from the model bench's fits of the last sign-off run. The table below was made from the three runs above with `python3 model/records.py yield --runs DIR` (model, extracted core's fits):
+`make model-yield` draws 1000 mismatch samples (seed 1) at each corner from the model bench's fits of the last sign-off run. The table below was made with `make model-yield` in run 6's clone (model, on the extracted core's fits):
 
 | Corner | Nominal error (C) | Sigma at 125 C (C) | Mean (C) | 99th percentile (C) | Worst (C) | Within 2.0 C |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -88,9 +88,9 @@ The second planted circuit fault (tests/faults/buffer_pair_length.patch, the buf
 | slow | 0.092 | 0.489 | 0.399 | 1.278 | 1.437 | 100.0% |
 | fast | 0.585 | 0.507 | 0.551 | 1.559 | 1.949 | 100.0% |
 
-The error row's 30 samples of clean-clone run 5 (commit 51ec7f4, extracted core) give a sigma at 125 C of 0.508, 0.509 and 0.495 C and a worst error of 1.27, 0.999 and 1.32 C at tt, slow and fast, against the model's 0.505, 0.489 and 0.507 C. The model's sigma lies within 4 % of the samples' at every corner. Every one of the 3000 draws meets the 2.0 C row, and the worst, 1.95 C at fast, sits just inside it.
+The error row's 30 samples of the same run (extracted core) give a sigma at 125 C of 0.508, 0.509 and 0.495 C and a worst error of 1.27, 0.999 and 1.32 C at tt, slow and fast, against the model's 0.505, 0.489 and 0.507 C. The model's sigma lies within 4 % of the samples' at every corner. Every one of the 3000 draws meets the 2.0 C row, and the worst, 1.95 C at fast, sits just inside it.
 
-`make model-ripple` puts the model's shift from 1 MHz to 1 GHz at three points a decade, for both sensors at every corner and at 3.0 and 3.5 V, beside the ripple bench's points of the last sign-off run, and writes build/model/ripple_sweep.csv for the datasheet's plot. Its ac runs (benches/blocks/ripple_ac.sp) simulate the schematic core. Against run 5's transistor points (extracted core) at 3.0 V:
+`make model-ripple` puts the model's shift from 1 MHz to 1 GHz at three points a decade, for both sensors at every corner and at 3.0 and 3.5 V, beside the ripple bench's points of the last sign-off run, and writes build/model/ripple_sweep.csv for the datasheet's plot. Its ac runs (benches/blocks/ripple_ac.sp) simulate the schematic core. Against run 6's transistor points (extracted core) at 3.0 V, from `make model-ripple` in its clone:
 
 | Corner | Frequency | Filtered, model (C) | Filtered, transistors (C) | Plain, model (C) | Plain, transistors (C) |
 | --- | --- | --- | --- | --- | --- |
