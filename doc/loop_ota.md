@@ -58,4 +58,4 @@ The loop figures are for the present core (Q1's branch at three 10u/8u units, CF
 
 ## Input filter pole
 
-At tt RFI is 2.62 kOhm, R1 16.5 kOhm with the present core (10.97 kOhm before) and CFI 0.218 pF. The input device's gate-source capacitance is 2.42 pF, but its well is TAIL, so the gate-bulk part also returns to TAIL and the gate's whole capacitance is 5.19 pF. With the plan's formula, 1/(2 pi (RFI + R1)(CFI + Cgs)), the pole is 3.15 MHz counting Cgs alone and about 1.5 MHz counting the whole gate (estimates from these values), 10.2 and 5.0 times the 308 kHz crossover at tt.
+At tt RFI is 2.62 kOhm, R1 16.5 kOhm with the present core (10.97 kOhm before) and CFI 0.218 pF. The input device's gate-source capacitance is 2.42 pF, but its well is TAIL, so the gate-bulk part also returns to TAIL and the gate's whole capacitance is 5.19 pF. With the plan's formula, 1/(2 pi (RFI + R1)(CFI + Cgs)), the pole is 3.15 MHz counting Cgs alone and about 1.5 MHz counting the whole gate (estimates from these values), 10.2 and 5.0 times the 308 kHz crossover at tt. Measured in the loop (benches/blocks/input_filter_pole.sp, schematic core) the pole is 1.36 MHz, 4.5 times the 302 kHz crossover at tt and 4.6 times at slow; three attempts on the input pair are recorded in doc/failures/input-filter-pole.md.
