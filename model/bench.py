@@ -144,8 +144,7 @@ def fit_core(folder):
     return celsius, full, parameters
 
 
-def fit_offset(path, plus, minus):
-    celsius, table = read_table(path, [plus, minus])
+def fit_offset(celsius, table, plus, minus):
     return sensor.fit_polynomial(celsius, table[plus] - table[minus], 3)
 
 
@@ -181,7 +180,7 @@ def offset_sigma(log, groups, coefficients, cell, input_group):
 
 def build_model(folder, include, code, snom, coefficients):
     folder = Path(folder)
-    base = {"iunit": UNIT_CURRENT, "scale": 1.0, **code_bits(code)}
+    base = {"iunit": UNIT_CURRENT, "scale": 1.0, "half": HALF, **code_bits(code)}
 
     run_deck(folder / "core", "model core", deck_body(DECKS / "core_dc.sp"), include, base)
     celsius, full, parameters = fit_core(folder / "core")
@@ -189,18 +188,19 @@ def build_model(folder, include, code, snom, coefficients):
 
     values = {**base, "va27": va27, "va_slope": va_slope}
     ota_log = run_deck(folder / "ota", "model loop amplifier", deck_body(DECKS / "ota_offset.sp"), include, values)
-    parameters["ota"] = fit_offset(folder / "ota" / "ota.txt", "v(cm)", "v(inn)")
+    unit_gm, unit_id = "@n.xunit.nsg13_hv_pmos[gm]", "@n.xunit.nsg13_hv_pmos[ids]"
+    celsius, ota = read_table(folder / "ota" / "ota.txt", ["v(cm)", "v(inn)", unit_gm, unit_id])
+    parameters["ota"] = fit_offset(celsius, ota, "v(cm)", "v(inn)")
 
     values = {**base, "vtap27": snom * (sensor.TRIM_C + sensor.KELVIN)}
     buffer_log = run_deck(folder / "buffer", "model buffer", deck_body(DECKS / "buffer_offset.sp"), include, values)
-    parameters["buffer"] = fit_offset(folder / "buffer" / "buffer.txt", "v(vptat)", "v(vtap)")
+    parameters["buffer"] = fit_offset(*read_table(folder / "buffer" / "buffer.txt", ["v(vptat)", "v(vtap)"]),
+                                      "v(vptat)", "v(vtap)")
 
     # mismatch
-    unit_gm, unit_id = "@n.xunit.nsg13_hv_pmos[gm]", "@n.xunit.nsg13_hv_pmos[ids]"
-    celsius, unit = read_table(folder / "ota" / "ota.txt", [unit_gm, unit_id])
     kind, width, length = MIRROR_UNIT
     parameters["mismatch"] = {
-        "mirror_gm_over_id": sensor.fit_polynomial(celsius, unit[unit_gm] / np.abs(unit[unit_id]), 2),
+        "mirror_gm_over_id": sensor.fit_polynomial(celsius, ota[unit_gm] / np.abs(ota[unit_id]), 2),
         "mirror_vth": sensor.pelgrom(coefficients[kind][0], width, length),
         "mirror_beta": sensor.pelgrom(coefficients[kind][1], width, length),
         "ota_sigma": offset_sigma(ota_log, OTA_GROUPS, coefficients, "xota", "pair"),

@@ -39,17 +39,14 @@ def polynomial(coefficients, celsius):
 
 
 def resistance(law, celsius):
-    """R27 (1 + TC1 dT + TC2 dT^2)."""
-    r27, tc1, tc2 = law
-    delta = np.asarray(celsius, dtype=float) - TRIM_C
-    return r27 * (1 + tc1 * delta + tc2 * delta ** 2)
+    """X27 (1 + TC1 dT + TC2 dT^2), the law of the resistors and of the emission coefficient."""
+    x27, tc1, tc2 = law
+    return x27 * polynomial([1.0, tc1, tc2], celsius)
 
 
 def emission(parameters, celsius):
     """NF(T) = NF27 (1 + TNF dT + TNF2 dT^2); TNF2 carries the pair's Early term."""
-    nf27, tnf, tnf2 = parameters["nf"]
-    delta = np.asarray(celsius, dtype=float) - TRIM_C
-    return nf27 * (1 + tnf * delta + tnf2 * delta ** 2)
+    return resistance(parameters["nf"], celsius)
 
 
 def delta_vbe(parameters, celsius, unit_current):
@@ -178,11 +175,19 @@ def fit_polynomial(celsius, values, degree):
     return list(np.polynomial.polynomial.polyfit(celsius - TRIM_C, values, degree))
 
 
+def fit_law(celsius, values):
+    """X27, TC1 and TC2 of the law X27 (1 + TC1 dT + TC2 dT^2)."""
+    x27, slope, bend = fit_polynomial(celsius, values, 2)
+    if x27 == 0:
+        raise ModelError("the law's value at 27 C is zero")
+    return [x27, slope / x27, bend / x27]
+
+
 def fit_resistance(celsius, ohms):
-    r27, slope, bend = fit_polynomial(celsius, ohms, 2)
-    if r27 <= 0:
-        raise ModelError(f"resistance {r27} ohm at 27 C")
-    return [r27, slope / r27, bend / r27]
+    law = fit_law(celsius, ohms)
+    if law[0] <= 0:
+        raise ModelError(f"resistance {law[0]} ohm at 27 C")
+    return law
 
 
 def fit_pair(celsius, full, half, current_full, current_half):
@@ -198,7 +203,7 @@ def fit_pair(celsius, full, half, current_full, current_half):
     rs = fit_polynomial(celsius, series, 1)
     ideal = full - polynomial(rs, celsius) * SERIES_SHARE * current_full
     nf = np.asarray(ideal) / (thermal_voltage(celsius) * math.log(DENSITY_RATIO))
-    nf27, slope, bend = fit_polynomial(celsius, nf, 2)
-    if not 0.9 < nf27 < 1.2:
-        raise ModelError(f"emission coefficient {nf27:.4f} at 27 C is not that of a junction")
-    return {"nf": [nf27, slope / nf27, bend / nf27], "rs": rs}
+    law = fit_law(celsius, nf)
+    if not 0.9 < law[0] < 1.2:
+        raise ModelError(f"emission coefficient {law[0]:.4f} at 27 C is not that of a junction")
+    return {"nf": law, "rs": rs}

@@ -1,6 +1,7 @@
 model core: junction pair, r1, r2 and the trim string against temperature, mirror off
 .include corner.inc
 .include model.inc
+.csparam half={half}
 
 vdd vdd 0 {vdd}
 
@@ -32,7 +33,7 @@ dc temp -40 125 5
 wrdata core_full.txt v(xcore.va) v(xcore.vb) v(xcore.qb) v(r2b) v(iout) v(vtap)
 
 * half current, for the pair's series term
-alterparam scale=0.5
+alterparam scale=$&half
 reset
 dc temp -40 125 5
 wrdata core_half.txt v(xcore.va) v(xcore.vb) v(xcore.qb) v(r2b) v(iout) v(vtap)
