@@ -112,9 +112,9 @@ def block_table(noise, total, snom):
     blocks = {}
     for device, value in noise.items():
         blocks.setdefault(block_of(instance_path(device)), {})[device] = value
-    rows = [(block, sensor.noise_c(devices, 1.0), sensor.noise_c(devices, snom)) for block, devices in blocks.items()]
-    return [(block, volts, celsius, 100.0 * volts * volts / (total * total))
-            for block, volts, celsius in sorted(rows, key=lambda row: row[1], reverse=True)]
+    rows = [(block, sensor.noise_c(devices, snom)) for block, devices in blocks.items()]
+    return [(block, celsius * snom, celsius, 100.0 * (celsius * snom / total) ** 2)
+            for block, celsius in sorted(rows, key=lambda row: row[1], reverse=True)]
 
 
 def nominal_slope():
