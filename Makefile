@@ -20,10 +20,17 @@ LAYOUT_BLOCKS := layout/layers.py layout/npn_array.py layout/mirrors.py layout/r
 
 layout: build/gds/ptat_core.gds
 
-build/layout/devices.gds: layout/devices.py
+# gdstk comes from pypi, into the python that has klayout
+GDSTK := build/layout/gdstk.ok
+$(GDSTK):
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) -c "import gdstk" 2>/dev/null || $(PYTHON_EXE) -m pip install -q --no-cache-dir gdstk
+	$(PYTHON_EXE) -c "import gdstk, klayout.db" && touch $@
+
+build/layout/devices.gds: layout/devices.py | $(GDSTK)
 	$(PYTHON_EXE) layout/devices.py $@
 
-build/gds/ptat_core.gds: layout/ptat_core.py $(LAYOUT_BLOCKS) build/layout/devices.gds
+build/gds/ptat_core.gds: layout/ptat_core.py $(LAYOUT_BLOCKS) build/layout/devices.gds | $(GDSTK)
 	$(PYTHON_EXE) layout/ptat_core.py --devices build/layout/devices.gds --out $@
 
 # the committed picture of the drawn core, outside ci
@@ -53,12 +60,12 @@ sizing: gmid $(RIPPLE_AC)
 	$(PYTHON) sizing/trim_mux_sizing.py
 
 # the sensor at typical, vptat against temperature
-typical: netlists
+typical: netlists layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 0
 	$(PYTHON) benches/vptat_table.py --plot doc/plots/vptat_typical.png
 
 # one bench at one corner, e.g. make bench BENCH=ripple CORNER=slow
-bench: netlists
+bench: netlists layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # block benches outside sign-off

@@ -58,45 +58,45 @@ xm9a N9 PGATE VDD VDD sg13_hv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68
 xm9b BBUF2 PCAS N9 VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * q1, four devices at three units of current, so delta-vbe is kt/q ln 24
-* self-heating off: each device dissipates under a microwatt, and the thermal node stalls the operating point
-xq1_1 VA VA VSS VSS npn13G2 Nx=1 selft=0
-xq1_2 VA VA VSS VSS npn13G2 Nx=1 selft=0
-xq1_3 VA VA VSS VSS npn13G2 Nx=1 selft=0
-xq1_4 VA VA VSS VSS npn13G2 Nx=1 selft=0
+* self-heating on, as in the extracted core: q1's devices dissipate about 2.6 uw each, about 0.03 k with the model's rth
+xq1_1 VA VA VSS VSS npn13G2 Nx=1
+xq1_2 VA VA VSS VSS npn13G2 Nx=1
+xq1_3 VA VA VSS VSS npn13G2 Nx=1
+xq1_4 VA VA VSS VSS npn13G2 Nx=1
 
 * q2, thirty-two devices, density ratio 8
-xq2_1 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_2 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_3 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_4 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_5 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_6 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_7 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_8 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_9 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_10 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_11 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_12 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_13 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_14 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_15 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_16 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_17 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_18 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_19 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_20 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_21 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_22 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_23 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_24 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_25 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_26 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_27 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_28 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_29 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_30 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_31 QB QB VSS VSS npn13G2 Nx=1 selft=0
-xq2_32 QB QB VSS VSS npn13G2 Nx=1 selft=0
+xq2_1 QB QB VSS VSS npn13G2 Nx=1
+xq2_2 QB QB VSS VSS npn13G2 Nx=1
+xq2_3 QB QB VSS VSS npn13G2 Nx=1
+xq2_4 QB QB VSS VSS npn13G2 Nx=1
+xq2_5 QB QB VSS VSS npn13G2 Nx=1
+xq2_6 QB QB VSS VSS npn13G2 Nx=1
+xq2_7 QB QB VSS VSS npn13G2 Nx=1
+xq2_8 QB QB VSS VSS npn13G2 Nx=1
+xq2_9 QB QB VSS VSS npn13G2 Nx=1
+xq2_10 QB QB VSS VSS npn13G2 Nx=1
+xq2_11 QB QB VSS VSS npn13G2 Nx=1
+xq2_12 QB QB VSS VSS npn13G2 Nx=1
+xq2_13 QB QB VSS VSS npn13G2 Nx=1
+xq2_14 QB QB VSS VSS npn13G2 Nx=1
+xq2_15 QB QB VSS VSS npn13G2 Nx=1
+xq2_16 QB QB VSS VSS npn13G2 Nx=1
+xq2_17 QB QB VSS VSS npn13G2 Nx=1
+xq2_18 QB QB VSS VSS npn13G2 Nx=1
+xq2_19 QB QB VSS VSS npn13G2 Nx=1
+xq2_20 QB QB VSS VSS npn13G2 Nx=1
+xq2_21 QB QB VSS VSS npn13G2 Nx=1
+xq2_22 QB QB VSS VSS npn13G2 Nx=1
+xq2_23 QB QB VSS VSS npn13G2 Nx=1
+xq2_24 QB QB VSS VSS npn13G2 Nx=1
+xq2_25 QB QB VSS VSS npn13G2 Nx=1
+xq2_26 QB QB VSS VSS npn13G2 Nx=1
+xq2_27 QB QB VSS VSS npn13G2 Nx=1
+xq2_28 QB QB VSS VSS npn13G2 Nx=1
+xq2_29 QB QB VSS VSS npn13G2 Nx=1
+xq2_30 QB QB VSS VSS npn13G2 Nx=1
+xq2_31 QB QB VSS VSS npn13G2 Nx=1
+xq2_32 QB QB VSS VSS npn13G2 Nx=1
 
 * r1: three rppd units and an rsil part for the tc of g, 5.7 % of r1 to centre the slope error
 xr1a VB R1M VSS rppd w=2u l=40u
