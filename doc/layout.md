@@ -89,4 +89,4 @@ The specification also asks for a script of the project's own that measures two 
 
 PGATE's share to VDD adds about 8 % to CF (1.35 pF to VDD). The first drawing coupled VA to PCAS by 6.25 fF and to VDD by 3.41 fF, and missed the ripple row on the extracted core; doc/failures/extracted-ripple-coupling.md has the diagnosis and the mend.
 
-The extraction gives each npn13G2 no `selft` parameter, so the extracted core simulates with the model's self-heating on, where the schematic turns it off. Each device dissipates under 4 uW, and VA moved by 50 uV at tt (loop_stability bench, clean-clone run 4 against run 3). VPTAT moved by 0.4 to 0.7 mV with it, which at fast moved the trim search from code 15 to 16 and the nominal function error from 0.162 to 0.591 C: the code that is nearest at 27 C need not be the one with the least error over temperature.
+The extraction gives each npn13G2 no `selft` parameter, so the extracted core simulates with the model's self-heating on. The schematic core turned it off until clean-clone run 6 and now keeps it on too, so that both netlists simulate the same physics. With self-heating on in the extracted core only, VA moved by 50 uV at tt (loop_stability bench, clean-clone run 4 against run 3) and VPTAT by 0.4 to 0.7 mV, which at fast moved the trim search from code 15 to 16 and the nominal function error from 0.162 to 0.591 C. Wiring, dummies and self-heating changed together in that comparison, so the share of each is not known. The code that is nearest at 27 C need not be the one with the least error over temperature.

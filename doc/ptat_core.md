@@ -40,7 +40,7 @@ The diagnosis that placed CTAIL and the select rail is in doc/failures/ripple-at
 | --- | --- | --- |
 | xm1a, xm10a, xm11a (Q1), xm2a (Q2), xm3a to xm9a | sg13_hv_pmos 10u/8u | same gate area as the first 20u/4u unit at a quarter of the W/L: half the gm/ID, so a threshold difference moves a unit's current half as much; the units keep at least 0.6 V from source to drain at slow with PCAS from the 1u/20u diode in loop_ota |
 | xm*b cascodes | sg13_hv_pmos 10u/1u | low gate-source voltage, on PCAS |
-| xq1_1 to xq1_4, xq2_1 to xq2_32 | npn13G2 Nx=1, selft=0 | 1:8 area ratio in the planned 6x6 common centroid; self-heating is off because each device dissipates under a microwatt and the thermal node stalled the operating point |
+| xq1_1 to xq1_4, xq2_1 to xq2_32 | npn13G2 Nx=1 | 1:8 area ratio in the 6x6 common centroid; the model's self-heating stays on, as in the extracted core, because each of Q1's devices dissipates about 2.6 uW (3.75 uA at about 0.7 V), which the model's thermal resistance of about 11 K/mW turns into about 0.03 K |
 | xr1a, xr1b, xr1d, xr1c | three rppd 2u/40u and rsil 1u/133.5u | R1 about 16.5 kohm at 27 C for 5 uA with ln 24; rsil is 5.7 % of R1 |
 | xr2_1 to xr2_21 | rppd 2u/40u | R2, the same unit as R1 for ratio tracking |
 
