@@ -86,10 +86,10 @@ ripple-sweep: netlists
 contributors: netlists
 	$(PYTHON) benches/blocks/error_contributors.py --corners tt fast --samples 30
 
-# every block at the corner crossings, outside ci
+# every block at the corner crossings, outside ci; JOBS cases side by side
 CORES ?=
 crossings: netlists
-	$(PYTHON) benches/blocks/crossings.py $(if $(CORES),--cores $(CORES))
+	$(PYTHON) benches/blocks/crossings.py $(if $(CORES),--cores $(CORES)) --jobs $(or $(JOBS),1)
 
 # output noise by device at tt and fast, outside ci
 noise-contributors:

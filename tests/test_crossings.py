@@ -83,3 +83,18 @@ def test_table_lists_misses(tmp_path):
     text = table.read_text()
     misses_part = text.split("## Misses")[1]
     assert "sens_c" in misses_part and "pm_deg" not in misses_part
+
+
+def test_config_holds_its_case_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "CONFIG_DIR", tmp_path)
+    crossings.write_config("ff_hot_3v0")
+    text = crossings.config_path("ff_hot_3v0").read_text()
+    assert text.count("[[corner]]") == 1
+    assert 'name = "ff_hot_3v0"' in text
+    assert 'process = "ff"' in text and "vdd = 3.0" in text and "temp = 125" in text
+    assert crossings.config_path("ss_hot_3v0") != crossings.config_path("ff_hot_3v0")
+
+
+def test_jobs_below_one_is_refused():
+    with pytest.raises(SystemExit):
+        crossings.main(["--jobs", "0"])

@@ -4,6 +4,7 @@ import argparse
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -64,7 +65,7 @@ BLOCK_DECKS = ("loop_ota_dc", "out_buffer_dc", "out_buffer_stability", "trim_mux
 SIGNOFF_BENCHES = ("function", "dcpsr", "startup", "loop_stability")
 BENCHES = BLOCK_DECKS + SIGNOFF_BENCHES
 STABILITY_LEVELS = {"pm_085_deg": "0.85", "pm_175_deg": "1.75", "pm_120_deg": "1.2"}
-CONFIG = ROOT / "build" / "crossings" / "crossings.toml"
+CONFIG_DIR = ROOT / "build" / "crossings"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 SUMMARY_PAIR = re.compile(rf"([A-Za-z_]\w*)=({NUMBER})(?=,|\s|$)")
@@ -138,14 +139,17 @@ def case_settings(case):
             "res": settings["passives"], "cap": settings["passives"], "hbt": settings["passives"]}
 
 
-def write_config():
+def config_path(case):
+    return CONFIG_DIR / f"crossings_{case}.toml"
+
+
+# one configuration a case, so that cases running side by side never share a signoff run folder
+def write_config(case):
+    settings = case_settings(case)
     lines = ['kind = "models"', 'kit = "ihp-sg13g2"', "", "[models]",
-             'no_liberty = "corner crossings outside sign-off"']
-    for case in CASES:
-        settings = case_settings(case)
-        lines += ["", "[[corner]]", f'name = "{case}"']
-        lines += [f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}"
-                  for key, value in settings.items()]
+             'no_liberty = "corner crossings outside sign-off"', "", "[[corner]]", f'name = "{case}"']
+    lines += [f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}"
+              for key, value in settings.items()]
     lines += ["", "[library]",
               'cells = ["ptat_core", "ptat_core_plain", "loop_ota", "startup", "out_buffer", "trim_mux"]',
               'schematic = "ip/{cell}.sp"', "", "[spice]", 'options = "reltol=1e-4 method=gear"']
@@ -153,8 +157,9 @@ def write_config():
         lines += ["", "[[bench]]", f'name = "{bench}"', f'deck = "benches/{bench}.sp"']
         if bench == "loop_stability":
             lines.append('post = "python3 benches/loop_gain.py"')
-    CONFIG.parent.mkdir(parents=True, exist_ok=True)
-    CONFIG.write_text("\n".join(lines) + "\n")
+    path = config_path(case)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
 
 
 def block_command(bench, case):
@@ -180,7 +185,8 @@ def run_bench(bench, case, cores):
     if bench in BLOCK_DECKS:
         command = block_command(bench, case)
     else:
-        command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", case, "--samples", "0"]
+        command = ["signoff", "sim", str(config_path(case).relative_to(ROOT)), bench, "--corner", case,
+                   "--samples", "0"]
     result = subprocess.run(prefix + command, cwd=ROOT, capture_output=True, text=True)
     text = result.stdout + result.stderr
     figures = parse_figures(text)
@@ -206,9 +212,9 @@ def write_table(rows, path):
                      f"{settings['passives']} |")
     lines += ["", "Block decks (loop_ota_dc, out_buffer_dc, out_buffer_stability, trim_mux_dc, sensor_code) run "
               "through benches/blocks/run.py with --set for every setting of the case. The sign-off decks "
-              "(function, dcpsr, startup, loop_stability) run through `signoff sim` on a configuration that "
-              "crossings.py writes to build/crossings/crossings.toml with one corner a case. That file is "
-              "not committed and holds no limits. sensor_code is the whole sensor at trim codes 0 and 31, "
+              "(function, dcpsr, startup, loop_stability) run through `signoff sim` on a configuration of one "
+              "corner that crossings.py writes for each case (build/crossings/crossings_CASE.toml), so that "
+              "cases can run side by side. These files are not committed and hold no limits. sensor_code is the whole sensor at trim codes 0 and 31, "
               "where the buffer input is lowest and highest. The out_buffer_stability phase margins are read "
               "from its probe files by benches/loop_gain.py.", "",
               "Limits marked specification are the specification's rows. Limits marked design are the block's "
@@ -240,21 +246,27 @@ def main(argv=None):
     parser.add_argument("--case", action="append", choices=sorted(CASES))
     parser.add_argument("--bench", action="append", choices=BENCHES)
     parser.add_argument("--cores", default="", help="taskset core list for every run")
+    parser.add_argument("--jobs", type=int, default=1, help="cases run side by side")
     parser.add_argument("--table", default=str(ROOT / "doc" / "corner_crossings.md"))
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
 
     cases = args.case or list(CASES)
     benches = args.bench or list(BENCHES)
-    write_config()
 
-    rows = []
-    for case in cases:
+    def run_case(case):
+        write_config(case)
+        found = []
         for bench in benches:
-            figures = run_bench(bench, case, args.cores)
-            found = rows_for(case, bench, figures)
-            for row in found:
+            rows = rows_for(case, bench, run_bench(bench, case, args.cores))
+            for row in rows:
                 print(f"{case} {bench} {row['figure']} = {row['value']} {row['state']}", flush=True)
-            rows += found
+            found += rows
+        return found
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        rows = [row for found in pool.map(run_case, cases) for row in found]
 
     if args.case or args.bench:
         table = ROOT / "build" / "crossings" / "corner_crossings.md"
