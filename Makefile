@@ -8,6 +8,13 @@ BENCH ?= function
 
 all: netlists test
 
+# python packages of the benches' post-processing and the tests, from pypi where missing
+PYDEPS := build/python.ok
+$(PYDEPS):
+	@mkdir -p $(dir $@)
+	$(PYTHON) -c "import pytest, numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir pytest numpy matplotlib
+	$(PYTHON) -c "import pytest, numpy, matplotlib" && touch $@
+
 # generated netlist
 netlists: ip/ptat_core_plain.sp
 
@@ -60,7 +67,7 @@ sizing: gmid $(RIPPLE_AC)
 	$(PYTHON) sizing/trim_mux_sizing.py
 
 # the sensor at typical, vptat against temperature
-typical: netlists layout
+typical: netlists layout | $(PYDEPS)
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --samples 0
 	$(PYTHON) benches/vptat_table.py --plot doc/plots/vptat_typical.png
 
@@ -110,7 +117,7 @@ datasheet: model-ripple
 signoff: netlists
 	$(SIGNOFF) run $(CONFIG)
 
-test:
+test: | $(PYDEPS)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 clean:
