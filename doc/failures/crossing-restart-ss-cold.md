@@ -1,7 +1,18 @@
 # Restart after EN stops at ss, -40 C, 3.6 V
 
-**Seen in:** `make crossings CORES=3,6` on the present core (the sign-off startup deck through `signoff sim` on the crossing configuration, schematic). At ss, -40 C, 3.6 V the EN case of the startup bench stopped with timestep too small on Q1 (xq1_1, npn13G2) at 2.00004 ms, 40 ns after EN rises, so the case has no settle_error_pct. The power-up ramp case of the same run settled to 0.018 % (0.9322 V at 20 us against 0.9320 V at the end). The other seven crossings give the row at 0.013 to 0.40 % (doc/corner_crossings.md).
+**Seen in:** `make crossings` on the core of clean-clone run 6 (the sign-off startup deck through `signoff sim` on the crossing configuration, schematic). At ss, -40 C, 3.6 V the EN case of the startup bench stopped with timestep too small on Q1 (xq1_1, npn13G2) at 2.00004 ms, 40 ns after EN rises, so the case had no settle_error_pct. The power-up ramp case of the same run settled to 0.018 %. A copy with the EN case's step limit cut from 50 to 20 ns stopped at the same instant.
 
-**Cause:** not found. A copy of the deck with the EN case's step limit cut from 50 to 20 ns stopped at the same instant (`python3 benches/blocks/crossings.py --case ss_cold_3v6 --bench startup` in the copy), so a step limit does not clear it, unlike the power-up stop of doc/failures/startup-cold-ramp-timestep.md. The stop falls on the edge where the injectors pull PGATE and PCAS down and Q1 goes from near zero to full current at -40 C.
+**Diagnosis:** four copies of the EN case at this crossing, each with the schematic core with self-heating on (commit 5ace3dd), in a scratch configuration of the crossing (`signoff sim` of a one-corner configuration, ss, wcs passives, 3.6 V, -40 C). Each starts EN low with the supply up, and reads VPTAT against its mean over the last 5 us.
 
-**Fix:** none yet. The case stays in signoff/pending as crossing_restart_ss_cold. The next step is a run that slows EN's edge or starts the EN case from the operating point of the EN-low state at this crossing, to tell a model stall from a circuit fault.
+| Copy | EN-low phase | EN edge | Result | VPTAT 10 us after the edge | Final VPTAT |
+| --- | --- | --- | --- | --- | --- |
+| as the bench | 2 ms transient | 100 ns | timestep too small on xq2_32, 40 ns after the edge | none | none |
+| slower edge | 2 ms transient | 5 us | ran | 0.936 V (0.47 %) | 0.93162 V |
+| 1 Tohm on every node | 2 ms transient | 100 ns | ran | 0.93206 V (0.047 %) | 0.93162 V |
+| from the EN-low operating point, 1 Tohm on every node | operating point | 100 ns | ran | 0.940 V (0.89 %) | 0.93163 V |
+
+Without the shunt the EN-low operating point does not converge (gmin, source and transient stepping fail), because with every mirror off the junction and filter nets float. After the 2 ms low phase VA has drifted to 41 mV through the junctions' leakage, where the converged EN-low point holds it at 0.25 mV.
+
+**Cause:** a stall of the simulator, not of the circuit. The same circuit from the same 2 ms state restarts with a 5 us edge, and with the 100 ns edge once every node has 1 Tohm to ground, which draws under 4 pA from any net. The stall falls where the injectors pull PGATE and PCAS down and Q1 and Q2 go from the drifted near-zero state to full current at -40 C, and a shorter step does not clear it. The restart from the fully discharged EN-low point is the slowest of the four: the mirror runs at high current for about 6 us (VPTAT near 2.5 V, PGATE at 1.61 V) before the loop amplifier takes PGATE back, so it reaches 0.89 % 10 us after the edge, inside the startup row's 1 % but with little margin.
+
+**Fix:** none to the circuit for the stall. The record of the circuit's restart at this crossing is the table above.
