@@ -2,14 +2,14 @@
 
 **Seen in:** `make crossings` on the core of clean-clone run 6 (the sign-off startup deck through `signoff sim` on the crossing configuration, schematic). At ss, -40 C, 3.6 V the EN case of the startup bench stopped with timestep too small on Q1 (xq1_1, npn13G2) at 2.00004 ms, 40 ns after EN rises, so the case had no settle_error_pct. The power-up ramp case of the same run settled to 0.018 %. A copy with the EN case's step limit cut from 50 to 20 ns stopped at the same instant.
 
-**Diagnosis:** four copies of the EN case at this crossing, each with the schematic core with self-heating on (commit 5ace3dd), in a scratch configuration of the crossing (`signoff sim` of a one-corner configuration, ss, wcs passives, 3.6 V, -40 C). Each starts EN low with the supply up, and reads VPTAT against its mean over the last 5 us.
+**Diagnosis:** four copies of the EN case at this crossing, each with the schematic core with self-heating on (commit 5ace3dd). The first is the startup bench itself through `signoff sim` on a one-corner configuration of the crossing. The other three are benches/blocks/en_restart.sp (`python3 benches/blocks/run.py benches/blocks/en_restart.sp --corner slow --set vdd=3.6 --set res=wcs --tag ss_cold_3v6`, 5.9 minutes on one core). Each starts EN low with the supply up, and reads VPTAT against its mean over the last 5 us.
 
 | Copy | EN-low phase | EN edge | Result | VPTAT 10 us after the edge | Final VPTAT |
 | --- | --- | --- | --- | --- | --- |
 | as the bench | 2 ms transient | 100 ns | timestep too small on xq2_32, 40 ns after the edge | none | none |
-| slower edge | 2 ms transient | 5 us | ran | 0.936 V (0.47 %) | 0.93162 V |
-| 1 Tohm on every node | 2 ms transient | 100 ns | ran | 0.93206 V (0.047 %) | 0.93162 V |
-| from the EN-low operating point, 1 Tohm on every node | operating point | 100 ns | ran | 0.940 V (0.89 %) | 0.93163 V |
+| slower edge | 2 ms transient | 5 us | ran | 0.93640 V (0.51 %) | 0.93162 V |
+| 1 Tohm on every node | 2 ms transient | 100 ns | ran | 0.93207 V (0.047 %) | 0.93163 V |
+| from the EN-low operating point, 1 Tohm on every node | operating point | 100 ns | ran | 0.93994 V (0.89 %), peak 2.72 V | 0.93163 V |
 
 Without the shunt the EN-low operating point does not converge (gmin, source and transient stepping fail), because with every mirror off the junction and filter nets float. After the 2 ms low phase VA has drifted to 41 mV through the junctions' leakage, where the converged EN-low point holds it at 0.25 mV.
 
