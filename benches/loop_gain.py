@@ -13,9 +13,16 @@ voltage source with AC 1 and run 2 the current source with AC 1. v is the drivin
 voltage and i the current through the probe source from its plus terminal, as ngspice reports
 it. The deck writes both runs with wrdata (wr_singlescale, wr_vecnames) as the complex vectors
 v1 i1 v2 i2.
+
+With --state, the deck has also written its operating point to state.txt beside the probe file,
+as ngspice's print lines (name = value). The margins of a loop that is not in its normal state
+(VPTAT within the trim range, VA within the offset limit of VB) are printed as failed here, not in
+the deck, because sign-off takes this script's value of a figure over the deck's.
 """
+import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -23,6 +30,8 @@ import numpy as np
 
 VECTORS = ("v1", "i1", "v2", "i2")
 MIN_ROWS = 10
+STATE = ("vptat_v", "vptat_low_v", "vptat_high_v", "va_v", "vb_v", "offset_limit_v")
+STATE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class LoopGainError(Exception):
@@ -91,17 +100,64 @@ def margins(frequency, gain):
     return 180.0 + phase_at, ugf
 
 
+def read_state(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LoopGainError(f"{path}: no such file")
+    state = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = STATE_LINE.match(line)
+        if not match or match.group(1) not in STATE:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise LoopGainError(f"{path}: unreadable number ({error})") from error
+        if not math.isfinite(value):
+            raise LoopGainError(f"{path}: {match.group(1)} not finite")
+        state[match.group(1)] = value
+    missing = [name for name in STATE if name not in state]
+    if missing:
+        raise LoopGainError(f"{path}: no {' '.join(missing)}")
+    if not 0 < state["vptat_low_v"] < state["vptat_high_v"]:
+        raise LoopGainError(f"{path}: VPTAT range {state['vptat_low_v']} to {state['vptat_high_v']} V "
+                            "is not a positive rising pair")
+    if state["offset_limit_v"] <= 0:
+        raise LoopGainError(f"{path}: offset_limit_v {state['offset_limit_v']} is not positive")
+    return state
+
+
+def state_faults(state):
+    faults = []
+    if not state["vptat_low_v"] <= state["vptat_v"] <= state["vptat_high_v"]:
+        faults.append(f"VPTAT {state['vptat_v']:.4f} V outside {state['vptat_low_v']:.4f} "
+                      f"to {state['vptat_high_v']:.4f} V")
+    offset = state["va_v"] - state["vb_v"]
+    if abs(offset) > state["offset_limit_v"]:
+        faults.append(f"VA - VB {1e3 * offset:.3f} mV beyond {1e3 * state['offset_limit_v']:.3f} mV")
+    return faults
+
+
 def main(argv):
-    if len(argv) > 2:
-        sys.exit("usage: loop_gain.py [tian.txt]")
-    if len(argv) == 2:
-        path = Path(argv[1])
+    parser = argparse.ArgumentParser(prog="loop_gain.py")
+    parser.add_argument("probe", nargs="?", help="probe file, default $SIGNOFF_DIR/tian.txt")
+    parser.add_argument("--state", action="store_true",
+                        help="judge the operating point in state.txt beside the probe file")
+    args = parser.parse_args(argv[1:])
+    if args.probe:
+        path = Path(args.probe)
     elif os.environ.get("SIGNOFF_DIR"):
         path = Path(os.environ["SIGNOFF_DIR"]) / "tian.txt"
     else:
         sys.exit("loop_gain.py: give the probe file or set SIGNOFF_DIR")
 
     try:
+        faults = state_faults(read_state(path.parent / "state.txt")) if args.state else []
+        if faults:
+            print(f"loop_gain.py: not the normal state: {', '.join(faults)}", file=sys.stderr)
+            print("pm_deg = failed")
+            print("ugf_hz = failed")
+            return
         frequency, columns = read_probe(path)
         pm_deg, ugf_hz = margins(frequency, loop_gain(columns))
     except LoopGainError as error:

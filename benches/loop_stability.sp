@@ -1,5 +1,6 @@
 loop_stability: core loop broken at ctrl with a two-injection probe
 .include benches/params.sp
+.csparam snom={snom} state_low={state_low} state_high={state_high} state_offset={state_offset}
 
 * supply and pins, code 16
 vsup SUP 0 {vdd}
@@ -35,9 +36,16 @@ op
 let ctrl_v = v(ctrl)
 let pgate_v = v(pgate)
 let va_v = v(xcore.va)
-let vb_v = v(inp)
+let vb_v = v(xcore.vb)
 let vptat_v = v(vptat)
 print ctrl_v pgate_v va_v vb_v vptat_v
+
+* operating point for loop_gain.py, which prints the margins of any state but the normal one as failed
+let kelvin = $temp + 273.15
+let vptat_low_v = state_low * snom * kelvin
+let vptat_high_v = state_high * snom * kelvin
+let offset_limit_v = state_offset
+print vptat_v vptat_low_v vptat_high_v va_v vb_v offset_limit_v > state.txt
 
 ac dec 25 1 1g
 let v1 = v(ctrlo)

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -133,3 +134,83 @@ def test_wrong_header_fails(tmp_path):
     path.write_text("\n".join([swapped] + text[1:]) + "\n")
     with pytest.raises(loop_gain.LoopGainError):
         loop_gain.read_probe(path)
+
+
+def state_case(tmp_path, **changes):
+    """The two-pole probe beside a state file, with some operating-point values replaced."""
+    shutil.copy(CASES / "loop_gain_two_pole.txt", tmp_path / "tian.txt")
+    lines = []
+    for line in (CASES / "loop_state_normal.txt").read_text().splitlines():
+        name = line.split(" = ")[0]
+        lines.append(f"{name} = {changes[name]!r}" if name in changes else line)
+    (tmp_path / "state.txt").write_text("\n".join(lines) + "\n")
+    return tmp_path / "tian.txt"
+
+
+def test_normal_state_keeps_margins(tmp_path):
+    pm, _ = two_pole_by_hand()
+    result = run("--state", str(state_case(tmp_path)))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["pm_deg"] == pytest.approx(pm, abs=0.2)
+
+
+@pytest.mark.parametrize("changes", [
+    {"vptat_v": 3.03},
+    {"vptat_v": 1.12},
+    {"vptat_v": 1.30},
+    {"va_v": 0.7021, "vb_v": 0.7010},
+    {"va_v": 0.7010, "vb_v": 0.7021},
+])
+def test_other_state_prints_failed(tmp_path, changes):
+    result = run("--state", str(state_case(tmp_path, **changes)))
+    assert result.returncode == 0, result.stderr
+    assert "pm_deg = failed" in result.stdout.splitlines()
+    assert "ugf_hz = failed" in result.stdout.splitlines()
+    assert "not the normal state" in result.stderr
+
+
+@pytest.mark.parametrize("changes", [
+    {"vptat_v": 1.13},
+    {"vptat_v": 1.29},
+    {"va_v": 0.7019, "vb_v": 0.7010},
+    {"va_v": 0.7010, "vb_v": 0.7019},
+])
+def test_state_just_inside_passes(tmp_path, changes):
+    state = loop_gain.read_state(state_case(tmp_path, **changes).parent / "state.txt")
+    assert loop_gain.state_faults(state) == []
+
+
+def test_state_ignored_without_option(tmp_path):
+    path = state_case(tmp_path, vptat_v=3.03)
+    result = run(str(path))
+    assert result.returncode == 0, result.stderr
+    assert "pm_deg" in figures(result.stdout)
+
+
+@pytest.mark.parametrize("changes", [
+    {"vptat_low_v": 1.2966608258, "vptat_high_v": 1.1243955465},
+    {"offset_limit_v": 0.0},
+    {"vptat_v": float("nan")},
+])
+def test_unusable_state_fails(tmp_path, changes):
+    result = run("--state", str(state_case(tmp_path, **changes)))
+    assert result.returncode != 0
+    assert "pm_deg" not in result.stdout
+
+
+@pytest.mark.parametrize("name", ["loop_state_garbled.txt", "loop_state_short.txt"])
+def test_bad_state_files_fail(tmp_path, name):
+    shutil.copy(CASES / "loop_gain_two_pole.txt", tmp_path / "tian.txt")
+    shutil.copy(CASES / name, tmp_path / "state.txt")
+    with pytest.raises(loop_gain.LoopGainError):
+        loop_gain.read_state(tmp_path / "state.txt")
+    result = run("--state", str(tmp_path / "tian.txt"))
+    assert result.returncode != 0
+    assert "pm_deg" not in result.stdout
+
+
+def test_missing_state_file_fails(tmp_path):
+    shutil.copy(CASES / "loop_gain_two_pole.txt", tmp_path / "tian.txt")
+    result = run("--state", str(tmp_path / "tian.txt"))
+    assert result.returncode != 0
+    assert "pm_deg" not in result.stdout

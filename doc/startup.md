@@ -57,22 +57,58 @@ KICK carries an estimated 5 fF wire load. The cell draws about 1.5 uA at tt (ref
 
 ## Results
 
-The startup bench has two cases in one run. In the first, the supply ramps from 0 V to VDD in 10 us with EN tied to it, and the error is read at 20 us against the mean of 55 to 60 us. In the second, the supply comes up in 100 us with EN low, EN stays low until 2 ms and then rises in 100 ns through its 1 kohm source, and the error is read 10 us after the edge against the mean of the last 5 us. An operating point with EN low does not converge in ngspice, so the low phase is simulated rather than solved. The slower supply ramp of this case avoids a timestep failure of the npn13G2 at slow, 2.5 us into a 10 us ramp with EN low; only the steady EN-low state matters in this case. The bench prints the worse error as settle_error_pct, and the supply current at the end of the ramp case, less the IBIAS current, as idd_ua.
+The startup bench has two cases in one run. In the first, the supply ramps from 0 V to VDD in 10 us with EN tied to it, and the run goes on to 60 us. In the second, the supply comes up in 100 us with EN low, EN stays low until 2 ms and then rises in 100 ns through its 1 kohm source, and the run goes on to 2.05 ms. An operating point with EN low does not converge in ngspice, so the low phase is simulated rather than solved. The slower supply ramp of this case avoids a timestep failure of the npn13G2 at slow, 2.5 us into a 10 us ramp with EN low; only the steady EN-low state matters in this case.
 
-Results of the whole sign-off run (`signoff run signoff/caution_therm.toml`, started 06:58 on 2026-12-25, schematic; the startup bench's figures of build/signoff/caution_therm/spec/startup):
+The final value of each case is the mean VPTAT over its last 5 us. The error of a case is the largest distance of VPTAT from that final value, from 20 us to the end in the ramp case and from 10 us after the EN edge to the end in the EN case, in percent of the final value. A run whose final state is not the normal one prints the figure as failed (see State checks below). The bench prints settle_ramp_pct and settle_enable_pct, the worse of the two as settle_error_pct, and the supply current over the last 5 us of the ramp case, less the IBIAS current, as idd_ua.
+
+Results with the extracted core and the other blocks as schematics (`signoff sim signoff/caution_therm.toml startup --corner C --samples 0`):
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
-| settle_ramp_pct | 0.023006 | 0.028216 | 0.00075847 |
-| settle_enable_pct | 0.020225 | 0.44288 | 0.0070158 |
-| settle_error_pct (limit 1 %) | 0.023006 | 0.44288 | 0.0070158 |
-| idd_ua (limit 100 uA at tt) | 54.691 | 38.789 | 79.436 |
+| settle_ramp_pct | 0.0038298 | 0.22067 | 0.0080675 |
+| settle_enable_pct | 0.019732 | 0.16791 | 0.0096936 |
+| settle_error_pct (limit 1 %) | 0.019732 | 0.22067 | 0.0096936 |
+| idd_ua (limit 100 uA at tt) | 65.572 | 46.592 | 95.067 |
+| final VPTAT, ramp / EN case (V) | 1.2011 / 1.2011 | 0.93162 / 0.93162 | 1.5990 / 1.5990 |
+| VA - VB at the end (uV) | 4.0 | 1.7 | 13.1 |
+| run time (minutes) | 2.0 | 10.4 | 2.5 |
 
-In the same runs PCAS was at VDD at the end of the 2 ms EN-low phase at all three corners (pcas_off_v 3.3, 3.0 and 3.6 V), and VPTAT settled to 1.1866, 0.91935 and 1.5821 V.
+At slow the ramp case's error is VPTAT at 20 us itself, 0.9337 V against 0.9316 V, still falling towards its final value. In the same runs PCAS was at VDD at the end of the 2 ms EN-low phase at all three corners (pcas_off_v 3.3, 3.0 and 3.6 V).
+
+## State checks
+
+Every bench that reads a settled state also checks that the state is the normal one. A state counts as normal when both of the following hold at the end of the run, or at the operating point of loop_stability:
+
+| Check | Limit |
+| --- | --- |
+| VPTAT at code 16 | from state_low x S_nom x T to state_high x S_nom x T, that is 0.9357 to 1.0791 times S_nom x T (1.1244 to 1.2967 V at 27 C) |
+| VA - VB | at most 1 mV either way |
+
+T is the run's temperature in kelvin, read from the ngspice variable temp that sign-off sets for the corner. The VPTAT range is the span that the 5-bit trim can bring onto S_nom x T. Code k reads VPTAT(16) (1 + (k - 16) s), where the step s is one string segment over R2 and sixteen segments (0.458 % at tt, 0.453 to 0.463 % over the resistor corners and temperature), so a part can be trimmed only if its VPTAT at code 16 lies between S_nom T / (1 + 15 s) and S_nom T / (1 - 16 s). The bounds and the offset limit are written once, in benches/params.sp (state_low, state_high, state_offset). VA and VB are probed on the core's labelled nets, v(xdut.xcore.va) and v(xdut.xcore.vb).
+
+The checks catch the gross wrong states met so far: VPTAT settled at 3.03 V or 3.06 V is far above the upper bound, and a dead sensor reads near zero. A state close to the normal one is not caught by them. The injector left half on at ff and -40 C (doc/failures/startup-cold-fast-injector.md) bent VPTAT by about 10 C, 4 %, which lies inside the range, and so do two of the DC states of doc/failures/contributors-fallback-state.md.
+
+In the startup benches a wrong state prints settle_ramp_pct, settle_enable_pct, settle_error_pct and, for the ramp case, idd_ua as failed. A run cut short does the same. In a trial copy of the startup bench with the ramp case's offset limit set to 1 nV, run at fast, settle_ramp_pct, idd_ua and settle_error_pct printed failed, settle_enable_pct kept its 0.0097 %, and sign-off judged the startup and supply_current rows not measured. In loop_stability the deck writes its operating point to state.txt, and benches/loop_gain.py, run with --state, prints pm_deg and ugf_hz as failed. The check sits in the script because sign-off takes a post-processing script's figure over the deck's: in a trial copy of the deck with the offset limit set to 1 nV, the deck's own `pm_deg = failed` line was judged as 62.713 deg, the script's value.
+
+## Power-up with mismatch
+
+The row startup_mismatch runs benches/startup_mismatch.sp with 30 mismatch samples at tt, slow and fast. The deck is the ramp case alone: the supply ramps from 0 V in 10 us with EN and TRIM4 following it through 1 kohm, and the run ends at 60 us. It starts from the operating point at zero supply with no nodeset, and a failed operating point stops the run instead of falling back to a transient one, so a sample that powers up into another state shows it. The figure is settle_error_pct as in the ramp case, with the same state checks. The EN case stays in the nominal startup row only, because its 2 ms low phase is the long part of that bench.
+
+Results (`signoff sim signoff/caution_therm.toml startup_mismatch --corner C --samples 30`, extracted core, other blocks schematic):
+
+| Corner | Samples in the normal state | settle_error_pct, least to worst | Final VPTAT (V) | VA - VB (mV) | Run time a sample |
+| --- | --- | --- | --- | --- | --- |
+| tt | 30 of 30 | 0.0022 to 0.0080 % (sample 26) | 1.1420 to 1.2398 | -0.514 to 0.519 | 11 s |
+| slow | 30 of 30 | 0.065 to 0.490 % (sample 26) | 0.8848 to 0.9639 | -0.498 to 0.536 | 76 s |
+| fast | 30 of 30 | 0.0060 to 0.0119 % (sample 5) | 1.5219 to 1.6499 | -0.532 to 0.501 | 13 s |
+
+Below 0 C the deck holds the step to 10 ns, because two samples stopped at slow at 20 ns (doc/failures/startup-mismatch-cold-timestep.md). The tt and fast rows were run before that change, which leaves their 20 ns step as it was. The row costs about 50 core-minutes a sign-off: 5.5 at tt, 38 at slow and 6.5 at fast.
+
+Every sample settled into the normal state. The lowest final VPTAT (sample 28) is 4.9 % below the nominal at tt and 5.2 % below S_nom x T at slow, against 6.4 % that the trim can take up, and the largest VA - VB is about half the 1 mV limit.
 
 ## Restart after a long EN-low phase
 
-The case was raised in review: at the slow corner and a steady 3.0 V, EN is low for milliseconds, PCAS drifts towards VDD and the cascodes turn off, and a detector that sees only PGATE turns the injector off before any cascoded branch conducts. The second case of the startup bench is this case. At the end of the 2 ms low phase PCAS equals VDD at all three corners, and VPTAT settles to 0.443 % of its final value 10 us after the EN edge at slow.
+The case was raised in review: at the slow corner and a steady 3.0 V, EN is low for milliseconds, PCAS drifts towards VDD and the cascodes turn off, and a detector that sees only PGATE turns the injector off before any cascoded branch conducts. The second case of the startup bench is this case. At the end of the 2 ms low phase PCAS equals VDD at all three corners, and at slow VPTAT stays within 0.168 % of its final value from 10 us after the EN edge on.
 
 For comparison, a raw run at slow with the PCAS injector removed and the detector cascode gate tied to VSS left VPTAT at 15 mV 50 us after EN rose, with PCAS still at 2.47 V and KICK low.
 
