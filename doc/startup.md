@@ -88,7 +88,7 @@ T is the run's temperature in kelvin, read from the ngspice variable temp that s
 
 The checks catch the gross wrong states met so far: VPTAT settled at 3.03 V or 3.06 V is far above the upper bound, and a dead sensor reads near zero. A state close to the normal one is not caught by them. The injector left half on at ff and -40 C (doc/failures/startup-cold-fast-injector.md) bent VPTAT by about 10 C, 4 %, which lies inside the range, and so do two of the DC states of doc/failures/contributors-fallback-state.md.
 
-In the startup benches a wrong state prints settle_ramp_pct, settle_enable_pct, settle_error_pct and, for the ramp case, idd_ua as failed. A run cut short does the same. In a trial copy of the startup bench with the ramp case's offset limit set to 1 nV, run at fast, settle_ramp_pct, idd_ua and settle_error_pct printed failed, settle_enable_pct kept its 0.0097 %, and sign-off judged the startup and supply_current rows not measured. In loop_stability the deck writes its operating point to state.txt, and benches/loop_gain.py, run with --state, prints pm_deg and ugf_hz as failed. The check sits in the script because sign-off takes a post-processing script's figure over the deck's: in a trial copy of the deck with the offset limit set to 1 nV, the deck's own `pm_deg = failed` line was judged as 62.713 deg, the script's value.
+In the startup benches a wrong state prints settle_ramp_pct, settle_enable_pct, settle_error_pct and, for the ramp case, idd_ua as failed. A run cut short does the same. In a trial copy of the startup bench with the ramp case's offset limit set to 1 nV, run at fast, settle_ramp_pct, idd_ua and settle_error_pct printed failed, settle_enable_pct kept its 0.0097 %, and sign-off judged the startup and supply_current rows not measured. In loop_stability the deck writes its operating point to state.txt, and benches/loop_gain.py, run with --state, prints pm_deg and ugf_hz as failed. At the loop's operating point (`signoff sim signoff/caution_therm.toml loop_stability --corner C --samples 0`, extracted core) VPTAT is 1.2011, 0.93162 and 1.5990 V and VA - VB is 4.0, 1.7 and 13.1 uV at tt, slow and fast, and pm_deg is 62.713, 63.049 and 63.146 deg. The check sits in the script because sign-off takes a post-processing script's figure over the deck's: in a trial copy of the deck with the offset limit set to 1 nV, the deck's own `pm_deg = failed` line was judged as 62.713 deg, the script's value.
 
 ## Power-up with mismatch
 
