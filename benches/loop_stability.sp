@@ -28,6 +28,11 @@ iprobe 0 CTRLO dc 0 ac 0
 xcload VPTAT 0 cap_cmim w=36.5u l=36.5u
 xadc IBIAS IBIAS 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* start of the operating point search, near the normal state at 27 c
+* without it gmin and source stepping failed at tt once the pin input stages were added
+.nodeset v(xcore.va)=0.70 v(xcore.vb)=0.70 v(xcore.qb)=0.62 v(inn)=0.70 v(inp)=0.70
+.nodeset v(pgate)={vdd-1.21} v(ctrl)={vdd-1.21} v(pcas)={vdd-2.0} v(bota)=1.19 v(tail)=1.38 v(vptat)=1.2
+
 .control
 set wr_singlescale
 set wr_vecnames

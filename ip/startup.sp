@@ -1,11 +1,21 @@
 .subckt startup VDD VSS EN ENB PGATE PCAS
 
-* enable inverter
-xmenp ENB EN VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmenn ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* enable input, pulled down so a floating pin is off
+xrpd EN VSS VSS rhigh w=0.5u l=400u
+* 1.3 mohm at 27 c, so a pin driven high gives 2.5 ua to it at 3.3 v
+xmeip ENI EN VDD VDD sg13_hv_pmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmein ENI EN VSS VSS sg13_hv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* narrow and long for a small crowbar current at vih and vil, with little gate area on eni
+xceni ENI VDD cap_cmim w=5u l=5u
+* holds eni at vdd while the supply ramps, so the sensor stays off until the input stage drives;
+* without it eni sat half-way in the ramp with en low at slow and the run stopped on the npn13G2
+xmerp ENR ENI VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmern ENR ENI VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmenp ENB ENR VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmenn ENB ENR VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * power-down switches
-xmpoff PGATE EN VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpoff PGATE ENR VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * pgate to vdd with en low, so every mirror unit is off
 xmxoff KICK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * holds the injectors off with en low

@@ -33,45 +33,74 @@ xseg28 tap29 tap28 VSS rppd w=2u l=3.91u
 xseg29 tap30 tap29 VSS rppd w=2u l=3.91u
 xseg30 IOUT tap30 VSS rppd w=2u l=3.91u
 
+* trim inputs, pulled down so a floating pin reads 0
+* narrow, long first inverters for a small crowbar current at vih and vil; they run from vdd rather
+* than vsel, because that current through the 130 kohm of vsel would drop the rail
+xrpd0 TRIM0 VSS VSS rhigh w=0.5u l=400u
+xinp0 bitb0 TRIM0 VDD VDD sg13_hv_pmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xinn0 bitb0 TRIM0 VSS VSS sg13_hv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrsp0 bit0 bitb0 VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsn0 bit0 bitb0 VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrpd1 TRIM1 VSS VSS rhigh w=0.5u l=400u
+xinp1 bitb1 TRIM1 VDD VDD sg13_hv_pmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xinn1 bitb1 TRIM1 VSS VSS sg13_hv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrsp1 bit1 bitb1 VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsn1 bit1 bitb1 VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrpd2 TRIM2 VSS VSS rhigh w=0.5u l=400u
+xinp2 bitb2 TRIM2 VDD VDD sg13_hv_pmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xinn2 bitb2 TRIM2 VSS VSS sg13_hv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrsp2 bit2 bitb2 VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsn2 bit2 bitb2 VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrpd3 TRIM3 VSS VSS rhigh w=0.5u l=400u
+xinp3 bitb3 TRIM3 VDD VDD sg13_hv_pmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xinn3 bitb3 TRIM3 VSS VSS sg13_hv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrsp3 bit3 bitb3 VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsn3 bit3 bitb3 VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrpd4 TRIM4 VSS VSS rhigh w=0.5u l=400u
+xinp4 bitb4 TRIM4 VDD VDD sg13_hv_pmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xinn4 bitb4 TRIM4 VSS VSS sg13_hv_nmos w=0.3u l=12u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrsp4 bit4 bitb4 VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsn4 bit4 bitb4 VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * bit drivers, two nor gates a bit, pull-ups on the select rail vsel
 * selb = nor(trim, enb) and sel = nor(selb, enb): with enb high every select line is low, so no
 * pass switch holds vdd from gate to source while the string sits at vss with en low
 * junctions: as=ad=w*0.34u, ps=pd=2*(w+0.34u), every device single finger
-xinvp0 nora0 TRIM0 VSEL VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ static input gate, minimum drive for a few fF of gates
+xinvp0 nora0 bit0 VSEL VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ minimum drive for a few fF of gates
 xinve0 selb0 ENB nora0 VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ series enable device, the select lines are static so drive is not needed
-xinvn0 selb0 TRIM0 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn0 selb0 bit0 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xinvf0 selb0 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pulls selb low with enb high
 xbufp0 norb0 selb0 VSEL VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbufe0 sel0 ENB norb0 VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbufn0 sel0 selb0 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbuff0 sel0 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pulls sel low with enb high
-xinvp1 nora1 TRIM1 VSEL VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinvp1 nora1 bit1 VSEL VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xinve1 selb1 ENB nora1 VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xinvn1 selb1 TRIM1 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn1 selb1 bit1 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xinvf1 selb1 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbufp1 norb1 selb1 VSEL VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbufe1 sel1 ENB norb1 VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbufn1 sel1 selb1 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbuff1 sel1 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinvp2 nora2 TRIM2 VSEL VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinvp2 nora2 bit2 VSEL VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xinve2 selb2 ENB nora2 VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xinvn2 selb2 TRIM2 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn2 selb2 bit2 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xinvf2 selb2 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbufp2 norb2 selb2 VSEL VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbufe2 sel2 ENB norb2 VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbufn2 sel2 selb2 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbuff2 sel2 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinvp3 nora3 TRIM3 VSEL VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinvp3 nora3 bit3 VSEL VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xinve3 selb3 ENB nora3 VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xinvn3 selb3 TRIM3 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn3 selb3 bit3 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xinvf3 selb3 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbufp3 norb3 selb3 VSEL VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbufe3 sel3 ENB norb3 VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbufn3 sel3 selb3 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbuff3 sel3 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinvp4 nora4 TRIM4 VSEL VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinvp4 nora4 bit4 VSEL VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xinve4 selb4 ENB nora4 VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xinvn4 selb4 TRIM4 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn4 selb4 bit4 VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xinvf4 selb4 ENB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbufp4 norb4 selb4 VSEL VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbufe4 sel4 ENB norb4 VSEL sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u

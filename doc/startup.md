@@ -20,13 +20,59 @@ The current limit compares a second copy of the detector current with eight refe
 
 With EN low, PGATE is pulled to VDD, the reference is cut, KICK is held at VSS and ENB is high. ENB also powers down the loop amplifier's bias (BOTA) and the output buffer.
 
+## Static inputs
+
+EN and TRIM4..TRIM0 are static VDD-level CMOS inputs. Every pin is read through two inverters on VDD before it reaches a gate that a level between the rails could leave half on. The first inverter is narrow and long (PMOS 0.3/6, NMOS 0.3/12), so its crowbar current stays small with the pin at VIH or VIL, and the second (1/1, 0.5/1) restores its output to the rails. A 37 fF MIM capacitor from ENI, the first inverter's output in the start-up cell, to VDD holds ENI at VDD while the supply ramps, so the sensor stays off until the input stage can drive. It then starts as before, because ENI falls once VDD passes about 0.9 V at tt and the core needs more than that to conduct. In the start-up cell the restored enable ENR drives the power-down switch xmpoff, and a third inverter (xmenp, xmenn) makes ENB from ENR. In trim_mux the restored bits drive the NOR gates on the select rail VSEL, which therefore see rail levels and carry no static current. The input stages run from VDD rather than VSEL, because their crowbar current through the 130 kohm of VSEL would pull that rail down.
+
+Each pin has a 1.3 Mohm rhigh pull-down (0.5/400 um) to VSS. A floating EN keeps the sensor off, and a floating TRIM pin reads 0. A pin driven high feeds 2.5 uA into its pull-down at tt and 3.3 V, and at most 4.7 uA at ff, 125 C and 3.6 V. The startup bench ties TRIM4 to the supply through 1 kohm, so this current is part of its idd_ua, which was 68.117 uA at tt (`signoff sim signoff/caution_therm.toml startup --corner tt --samples 0`, extracted core) against 65.57 uA without the input stages.
+
+| Parameter | Min | Typ | Max | Unit | Condition |
+| --- | --- | --- | --- | --- | --- |
+| VIH | 0.7 VDD | | | V | EN and TRIM4..TRIM0 |
+| VIL | | | 0.3 VDD | V | EN and TRIM4..TRIM0 |
+| Input switching point | 0.454 VDD | 0.465 VDD | 0.475 VDD | V | first inverter |
+| Crowbar current, pin at VIL | | 0.17 | 0.36 | uA | each input |
+| Crowbar current, pin at VIH | | 0.11 | 0.23 | uA | each input |
+| Pull-down current, pin high | 1.6 | 2.5 | 4.7 | uA | each input |
+
+The switching point, crowbar and pull-down rows come from `python3 benches/blocks/run.py benches/blocks/pin_input.sp`, which sweeps TRIM0 of trim_mux alone through 1 kohm (schematic), at tt (27 C, 3.3 V) for the typical column and at slow and fast, each at -40 and 125 C and 3.0 and 3.6 V, for the limits. At VIH and VIL the restored bit stayed within 2 uV of its rail in every case. The EN stage has the same devices.
+
+The pin_levels bench drives EN and every TRIM pin through 1 kohm at VIH and VIL, at codes 16 and 15 so that every TRIM pin is once high and once low, and compares VPTAT with the same code at the rails. It also takes the supply current from a 200 us transient with EN at VIL and the TRIM pins at VIH and VIL, and checks both floating cases. The on cases must show VA within 1 mV of VB and VPTAT within 8 % of S_nom x T, else shift_c prints failed. Results of `signoff sim signoff/caution_therm.toml pin_levels --corner CORNER --samples 0`, which runs the row's supplies 3.0 and 3.6 V, with the extracted core and the other blocks as schematics:
+
+| Corner, supply | shift_c (C, limit 0.25) | idd_off_ua (limit 3) |
+| --- | --- | --- |
+| tt, 27 C, 3.0 V | 0.0012 | 0.60 |
+| tt, 27 C, 3.6 V | 0.0008 | 1.56 |
+| slow, -40 C, 3.0 V | 0.0001 | 0.28 |
+| slow, -40 C, 3.6 V | 0.0001 | 1.03 |
+| fast, 125 C, 3.0 V | 0.0004 | 1.11 |
+| fast, 125 C, 3.6 V | 0.0006 | 2.19 |
+
+The current with EN at VIL is the crowbar current of the six input stages and the leakage of the powered-down sensor. Its limit of 3 uA is the six stages at their largest crowbar current (2.2 uA) with 0.8 uA left for leakage. With all TRIM pins floating, VPTAT was within 5 uV of code 0 at the rails in every case. With EN floating behind a source at VDD, EN stayed below 7 uV and VPTAT below 1 uV at the end of the 200 us run.
+
+With the raw pin on the gate of xmpoff (tests/faults/en_no_restore.patch, applied to a copy), EN at VIH turns the switch on against the loop. At tt and 3.6 V, EN at 2.52 V moved PGATE from 2.39 to 2.60 V and VPTAT from 1.201 to 0.478 V, with VA and VB 51 mV apart, so the bench prints shift_c = failed, and at 3.0 V the operating point was not found.
+
+The following devices see the full supply from gate to source, so up to 3.6 V against the 3.3 V for which sg13_hv devices are specified:
+
+| Device | Cell | Role |
+| --- | --- | --- |
+| xmeip, xmein, xmerp, xmern, xmenp, xmenn | startup | EN input inverters and the ENB inverter |
+| xinp0..4, xinn0..4, xrsp0..4, xrsn0..4 | trim_mux | TRIM input inverters |
+| xmpoff, xmxoff, xmref | startup | power-down switches |
+| XMEN | loop_ota | power-down switch |
+| xoff_bias, xoff_out, xswitch | out_buffer | power-down switches |
+| xinve0..4, xbufe0..4, xinvf0..4, xbuff0..4 | trim_mux | enable devices of the NOR gates, on VSEL |
+| xinvp0..4, xinvn0..4, xbufp0..4, xbufn0..4 | trim_mux | NOR gates on VSEL, with rail-level inputs |
+
+The NOR gates of trim_mux run from VSEL, which carries no static current and so sits at VDD. They saw the full supply before the input stages were added too. The stress run of the next section has not been repeated with the input stages.
+
 ## Ports
 
 | Pin | Direction | Description |
 | --- | --- | --- |
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | ground | |
-| EN | input | enable, VDD-level CMOS, high is on |
+| EN | input | enable, VDD-level CMOS, high is on, 1.3 Mohm pull-down |
 | ENB | output | inverted EN to loop_ota and out_buffer |
 | PGATE | inout | mirror gate, pulled down at start-up and to VDD with EN low |
 | PCAS | inout | cascode gate, pulled down at start-up and up by the current limit |
@@ -37,8 +83,12 @@ All devices are sg13_hv. Sizes are W/L in um.
 
 | Device | Type | W/L | Reason |
 | --- | --- | --- | --- |
-| xmenp, xmenn | PMOS, NMOS | 1/0.5, 0.5/0.5 | static enable inverter, small gate load on EN |
-| xmpoff | PMOS | 1/0.5 | PGATE to VDD with EN low, power-down switch |
+| xrpd | rhigh | 0.5/400 | EN pull-down, 1.3 Mohm |
+| xmeip, xmein | PMOS, NMOS | 0.3/6, 0.3/12 | EN input inverter, long for a small crowbar current at VIH and VIL |
+| xceni | cap_cmim | 5/5 | holds ENI at VDD during the supply ramp |
+| xmerp, xmern | PMOS, NMOS | 1/1, 0.5/1 | restores the enable to the rails (ENR) |
+| xmenp, xmenn | PMOS, NMOS | 1/0.5, 0.5/0.5 | ENB inverter, input ENR |
+| xmpoff | PMOS | 1/0.5 | PGATE to VDD with EN low, power-down switch, gate on ENR |
 | xmxoff | NMOS | 0.5/0.5 | KICK to VSS with EN low, power-down switch |
 | xmref | PMOS | 0.5/0.5 | cuts the reference with EN low, power-down switch |
 | xmrd1, xmrd2 | PMOS | 0.3/10 | reference diode pair, about 0.25 uA at tt, each under VDD/2 |
