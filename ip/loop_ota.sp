@@ -61,9 +61,10 @@ XMND1 NCAS NCAS ncdmid1 VSS sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=
 XMND2 ncdmid1 NCAS VSS VSS sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * pcas branch
-XMNQ1 PCAS BOTA pqmid1 VSS sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMNQ1 PCAS BOTA pqmid1 VSS sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ 0.24 of the bota unit at every corner, about 1.2 ua at tt
 XMNQ2 pqmid1 BOTA VSS VSS sg13_hv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPQ PCAS PCAS VDD VDD sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ weak diode, pcas low enough for 0.6 v across the 10u/8u mirror units at slow
+XMPQT pqtop PCAS VDD VDD sg13_hv_pmos w=2u l=22u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ triode top of a composite diode, its drop follows the mirror units' saturation voltage
+XMPQB PCAS PCAS pqtop VDD sg13_hv_pmos w=2.4u l=1u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ unit cascode scaled to the sink, so its vsg and body bias are the core cascodes' own
 
 * power down
 XMEN BOTA ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

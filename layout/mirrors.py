@@ -5,8 +5,8 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from layers import (CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, place, write_block,  # noqa: E402
-                    rect)
+from layers import (CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, TEXT, place,  # noqa: E402
+                    rect, write_block)
 
 THICK_OXIDE = (44, 0)                  # ThickGateOx
 
@@ -74,7 +74,8 @@ def draw(devices):
         place(cell, cascode, xc, 0)
 
         # mirror drain to cascode source
-        rect(cell, METAL1, x + right_strip(MIRROR_WIDTH)[0], 0, xc + LEFT_STRIP[1], HEIGHT)
+        strap_x0, strap_x1 = x + right_strip(MIRROR_WIDTH)[0], xc + LEFT_STRIP[1]
+        rect(cell, METAL1, strap_x0, 0, strap_x1, HEIGHT)
 
         # mirror gate contact above the row
         gate_x = x + sum(MIRROR_GATE) / 2
@@ -99,6 +100,10 @@ def draw(devices):
             rect(cell, METAL1, xc + LEFT_STRIP[0], -0.75, xc + LEFT_STRIP[1], 0)
             rect(cell, METAL1, drain_x0, -0.75, drain_x1, 0)
             continue
+
+        # a text on each strap, so that the extraction keeps the unit's own node name
+        cell.add(gdstk.Label(f"N{unit}", ((strap_x0 + strap_x1) / 2, HEIGHT / 2), layer=METAL1[0],
+                             texttype=TEXT))
 
         rect(cell, METAL1, gate_x - 0.15, 10.6, gate_x + 0.15, PGATE_Y)
         place(cell, via12, gate_x, PGATE_Y)
@@ -163,6 +168,8 @@ def draw(devices):
         polygon.translate(-x0, -y0)
     for reference in cell.references:
         reference.origin = (reference.origin[0] - x0, reference.origin[1] - y0)
+    for label in cell.labels:
+        label.origin = (label.origin[0] - x0, label.origin[1] - y0)
     pins = {net: tuple(round(value, 3) for value in (bx0 - x0, by0 - y0, bx1 - x0, by1 - y0))
             for net, (bx0, by0, bx1, by1) in pins.items()}
     return cell, pins

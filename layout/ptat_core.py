@@ -88,6 +88,12 @@ def build(library):
         pins += [(net, moved(box, dx, dy), "down") for net, box in block_pins.items()]
         x += bx1 - bx0 + BLOCK_GAP
 
+        # the extraction names a net only from a text in the top cell, so the block's texts move up
+        for label in cell.labels:
+            top.add(gdstk.Label(label.text, (label.origin[0] + dx, label.origin[1] + dy),
+                                layer=label.layer, texttype=label.texttype))
+        cell.remove(*cell.labels)
+
     # stubs on metal3 from each block port to its track, a via stack on the track; narrow, so that
     # the supply and gate stubs that cross the junction and amplifier input tracks couple little
     stubs = []
