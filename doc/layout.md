@@ -49,7 +49,7 @@ Each unit is a mirror device (10u/8u) with its cascode (10u/1u) beside it, in on
 | Unit | dummy | 5 | 3 | 8 | 1 | 10 | 2 | 7 | 9 | 11 | 4 | 6 | dummy |
 | Branch | VDD | IBIAS | IOUT | BBUF1 | VA | VA | VB | BOTA | BBUF2 | VA | IOUT | IBIAS | VDD |
 
-The three VA units (slots 4, 5 and 9) have their centroid on the VB unit (slot 6), and the two IOUT units sit symmetric about it. One n-well holds the row, with an ntap every 3 um under the VDD rail (every p+ active within 14 um of a tie). Cascode drains run on Metal1 to their branch tracks on Metal2 below the row, in the order PCAS (under the cascode gates), BOTA, BBUF1, BBUF2, IBIAS, IOUT, VB and VA, so that the junction nets lie farthest from PCAS, which carries supply ripple. The PGATE bus runs on Metal2 above the row.
+The three VA units (slots 4, 5 and 9) have their centroid on the VB unit (slot 6), and the two IOUT units sit symmetric about it. One n-well holds the row, with an ntap every 3 um under the VDD rail (every p+ active within 14 um of a tie). Cascode drains run on Metal1 to their branch tracks on Metal2 below the row, in the order PCAS (under the cascode gates), BOTA, BBUF1, BBUF2, IBIAS, IOUT, VB and VA, so that the junction nets lie farthest from PCAS, which carries supply ripple. The PGATE bus runs on Metal2 above the row. Each unit's strap from mirror drain to cascode source carries a Metal1 text with its node name (N1 to N11), which ptat_core lifts into the top cell, because the extraction names a net only from a text there and the cascode_margin bench reads these nodes.
 
 ### Resistors
 

@@ -38,7 +38,7 @@ The diagnosis that placed CTAIL and the select rail is in doc/failures/ripple-at
 
 | Devices | Size | Reason |
 | --- | --- | --- |
-| xm1a, xm10a, xm11a (Q1), xm2a (Q2), xm3a to xm9a | sg13_hv_pmos 10u/8u | same gate area as the first 20u/4u unit at a quarter of the W/L: half the gm/ID, so a threshold difference moves a unit's current half as much; the units keep at least 0.6 V from source to drain at slow with PCAS from the 1u/20u diode in loop_ota |
+| xm1a, xm10a, xm11a (Q1), xm2a (Q2), xm3a to xm9a | sg13_hv_pmos 10u/8u | same gate area as the first 20u/4u unit at a quarter of the W/L: half the gm/ID, so a threshold difference moves a unit's current half as much; PCAS from the composite diode in loop_ota keeps them and their cascodes clear of saturation (doc/loop_ota.md) |
 | xm*b cascodes | sg13_hv_pmos 10u/1u | low gate-source voltage, on PCAS |
 | xq1_1 to xq1_4, xq2_1 to xq2_32 | npn13G2 Nx=1, selft=0 | 1:8 area ratio in the planned 6x6 common centroid; self-heating is off because each device dissipates under a microwatt and the thermal node stalled the operating point |
 | xr1a, xr1b, xr1d, xr1c | three rppd 2u/40u and rsil 1u/133.5u | R1 about 16.5 kohm at 27 C for 5 uA with ln 24; rsil is 5.7 % of R1 |
@@ -53,5 +53,7 @@ The loop, start-up and error figures of the whole sensor are in the README's res
 | tt (3.3 V, 27 C) | 1.210 | 2.003 | 0.701 | 0.617 |
 | slow (3.0 V, -40 C) | 1.195 | 1.771 | 0.783 | 0.719 |
 | fast (3.6 V, 125 C) | 1.264 | 2.425 | 0.575 | 0.462 |
+
+The VDD - PCAS column is that of the earlier 1u/20u PCAS diode.
 
 Q2's base-emitter voltage at fast and tt lies below the 0.65 to 0.96 V that the npn13G2 model states as its range (signoff/pending, npn_vbe_range).
