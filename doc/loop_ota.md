@@ -73,7 +73,7 @@ With the composite diode the supply sensitivity and the low-frequency ripple at 
 | ripple shift at fast, 100 MHz, filtered (plain) (C) | 0.0708 (0.483) | 0.0385 (0.389) |
 | ripple shift at slow, 1 GHz, filtered (plain) (C) | 0.223 (6.86) | 0.232 (7.13) |
 
-The 100 MHz and 1 GHz figures of the old diode are those of clean-clone run 6, and the others come from single runs. The fast 1 MHz shift fell by only a quarter and is still nearly the same in both sensors, so a path other than the cascodes sets it; it was not diagnosed. The slow 1 GHz shift rose by 0.009 C and leaves 0.018 C to the row's limit. XMPQT has about twice the old diode's gate area, so PCAS follows VDD more closely at high frequency, and PCAS couples onto VA in the drawn core; this is a likely cause that was not checked.
+The 100 MHz and 1 GHz figures of the old diode are those of clean-clone run 6, and the others come from single runs. The fast 1 MHz shift at 3.0 V fell by only a quarter and is still nearly the same in both sensors, and at 3.5 V it is 0.0174 C with either diode (0.0174 C in run 6, 0.0174 C now), so a path other than the cascodes sets it. That path was not diagnosed. The slow 1 GHz shift rose by 0.009 C and leaves 0.018 C to the row's limit. XMPQT has about twice the old diode's gate area, so PCAS follows VDD more closely at high frequency, and PCAS couples onto VA in the drawn core; this is a likely cause that was not checked.
 
 ## Figures
 
