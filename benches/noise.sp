@@ -15,6 +15,13 @@ xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VPTAT IBIAS caution_therm
 xcload VPTAT 0 cap_cmim w=36.5u l=36.5u
 xadc IBIAS IBIAS 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* start of the operating point search, near the normal state, as in the function bench
+* without it the operating point at tt failed gmin, source and transient stepping once the pin
+* input stages and the composite pcas diode were both in
+.nodeset v(xdut.xcore.va)=0.70 v(xdut.xcore.vb)=0.70 v(xdut.xcore.qb)=0.62 v(xdut.inn)=0.70 v(xdut.inp)=0.70
+.nodeset v(xdut.pgate)={vdd-1.21} v(xdut.ctrl)={vdd-1.21} v(xdut.pcas)={vdd-2.0} v(xdut.bota)=1.19
+.nodeset v(xdut.tail)=1.38 v(vptat)=1.2
+
 .control
 noise v(vptat) vsup dec 20 1 10k
 setplot noise2

@@ -78,6 +78,9 @@ alterparam t_ramp = 100u
 alterparam en_at = 2m
 alterparam en_rise = 100n
 reset
+* 1 tohm from every node to ground, under 4 pa a net: without it the drifted junction nets stopped
+* the edge at ss, -40 c, 3.6 v with timestep too small, while a 5 us edge restarted the same state
+option rshunt=1e12
 tran 20n 2.05m 0 50n
 let enable_end = time[length(time) - 1]
 if enable_end lt 2.0499m

@@ -283,3 +283,92 @@ taken here, the fifth (W4) belongs to the model and closes with it.
        ``build = "make layout"``.
      - ``signoff run signoff/ptat_core.toml``: SIGNOFF PASS with the fault caught by LVS
        (doc/layout.md).
+
+Review of the second landing
+----------------------------
+
+The landed design was run at points between and beside the three corners (operating-point and
+transient decks of the whole sensor with the schematic core). Each case below is now covered by
+a project row of signoff/caution_therm.toml or by a recorded run. Runs written as
+``signoff sim BENCH CORNER`` are ``signoff sim signoff/caution_therm.toml BENCH --corner CORNER
+--samples 0`` on the extracted core with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 26 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - S1
+     - ff, 125 C, 3.0 V, code 31: the IOUT cascodes and the BBUF2 cascode left saturation
+       (0.12 V source-drain), because PCAS came from a 1u/20u diode in deep strong inversion
+       whose drop grew from 1.77 V at slow to 2.43 V at fast. The fast supply sensitivity was a
+       hundred times tt's.
+     - high
+     - PCAS comes from a composite diode in loop_ota: a long PMOS in triode (XMPQT, 2u/22u)
+       under a copy of the unit cascode scaled to the sink's current (XMPQB, 2.4u/1u), so that
+       the drop tracks the mirror's saturation voltage and the cascodes' own gate-source voltage
+       (doc/loop_ota.md, doc/failures/cascode-headroom.md). The unit nodes N1 to N11 are labelled
+       in the drawn core so that the margin is read from node voltages.
+     - Row cascode_margin (benches/cascode_margin.sp, at least 0.1 V from 3.0 to 3.6 V, -40 to
+       125 C, codes 0 and 31). ``signoff sim cascode_margin``: 0.231 V at tt, 0.269 V at slow,
+       0.185 V at fast (BBUF2 at 3.0 V, 125 C, code 31 in each), against -0.120 V at fast with
+       the old diode. Fast supply sensitivity 0.0316 C before, 0.00128 C after (``signoff sim
+       dcpsr fast``). Fast 1 MHz ripple at 3.0 V: 0.0372 C before, 0.0275 C after, the plain
+       sensor 0.0358 and 0.0265 C (``signoff sim ripple fast`` at that point alone).
+   * - S2
+     - EN at 3.0 V with VDD at 3.6 V left VPTAT 14.6 C low at tt and at 0.46 V at fast,
+       because the PGATE power-down switch took the raw pin.
+     - high
+     - EN and TRIM4..TRIM0 pass through a long-channel first inverter and a restoring inverter
+       on VDD before any switch or gate, with a 1.3 Mohm rhigh pull-down each, so a floating pin
+       reads low (doc/startup.md, "Static inputs"). VIH is 0.7 VDD and VIL 0.3 VDD.
+     - Rows pin_levels (at most 0.25 C) and enable_low_current (at most 3 uA), both at 3.0 and
+       3.6 V, and the planted fault en_no_restore, which feeds the raw pin to xmpoff again and
+       must fail pin_levels. ``signoff sim pin_levels``: at most 0.0012 C and 2.19 uA over the
+       three corners.
+   * - S3
+     - The schematic core turned the npn13G2 self-heating off on the claim that each device
+       dissipates under a microwatt. Q1's devices dissipate about 2.6 uW, and the extracted core
+       self-heats.
+     - medium
+     - ``selft=0`` is removed, so the schematic, plain and extracted cores simulate the same
+       physics (doc/failures/npn-self-heating-stall.md).
+     - Every row, and the crossing run (doc/corner_crossings.md).
+   * - S4
+     - The startup figure compared VPTAT at one instant with its own final value, so a run
+       settling into a wrong state scored near zero, and loop_stability judged phase and gain
+       only.
+     - medium
+     - Each startup case's figure is the worst error from 20 us (or 10 us after the EN edge) to
+       the end, and prints failed unless the final VPTAT lies within the trim range of
+       S_nom x T at code 16 and VA is within 1 mV of VB. loop_stability writes its operating
+       point, and benches/loop_gain.py prints the phase margin as failed outside that state.
+       cascode_margin and pin_levels make the same checks.
+     - Rows startup and loop_phase_margin (doc/startup.md, "State checks"; tests/test_loop_gain.py).
+   * - S5
+     - The contributor deck's second DC state (seed 17) was never diagnosed on the present core,
+       and every mismatch run started from nodesets near the normal state.
+     - high
+     - Seed 17 rerun on the present core: with nodesets one state; without them three other
+       states, reached only through a transient fallback after the npn13G2 self-heating network
+       returned NaN, with non-physical junction currents, and none with the self-heating off
+       (doc/failures/contributors-fallback-state.md). The power-up from zero with mismatch is a
+       row of its own.
+     - Row startup_mismatch (benches/startup_mismatch.sp, 30 samples at every corner, from zero
+       with no nodeset). dc_second_state stays in signoff/pending for the first landing's state,
+       which was not reproduced.
+   * - S6
+     - Drawing the other blocks adds wiring from VDD, PCAS and CTRL onto VA, VB, INP, INN and
+       TAIL, and the ripple row has little margin.
+     - medium
+     - For the next work, which draws loop_ota, startup, out_buffer and trim_mux.
+     - Not covered in this revision.
+   * - S7
+     - An alarm that taps a loop node or draws current from it moves VPTAT.
+     - medium
+     - For the next work, which adds the thermal alarm.
+     - Not covered in this revision.

@@ -59,10 +59,14 @@ LIMITS = [
     ("sensor", "startup", "settle_error_pct", "max", 1.0, "specification"),
     ("sensor", "startup", "idd_ua", "none", None, ""),
     ("sensor", "loop_stability", "pm_deg", "min", 50.0, "specification"),
+    ("sensor", "cascode_margin", "margin_min_v", "min", 0.1, "project row, cascode above saturation"),
+    ("sensor", "cascode_margin", "mirror_margin_min_v", "none", None, ""),
+    ("sensor", "pin_levels", "shift_c", "max", 0.25, "project row, pins at 0.7 and 0.3 VDD"),
+    ("sensor", "pin_levels", "idd_off_ua", "max", 3.0, "project row, EN at 0.3 VDD"),
 ]
 
 BLOCK_DECKS = ("loop_ota_dc", "out_buffer_dc", "out_buffer_stability", "trim_mux_dc", "sensor_code")
-SIGNOFF_BENCHES = ("function", "dcpsr", "startup", "loop_stability")
+SIGNOFF_BENCHES = ("function", "dcpsr", "startup", "loop_stability", "cascode_margin", "pin_levels")
 BENCHES = BLOCK_DECKS + SIGNOFF_BENCHES
 STABILITY_LEVELS = {"pm_085_deg": "0.85", "pm_175_deg": "1.75", "pm_120_deg": "1.2"}
 CONFIG_DIR = ROOT / "build" / "crossings"
@@ -156,7 +160,7 @@ def write_config(case):
     for bench in SIGNOFF_BENCHES:
         lines += ["", "[[bench]]", f'name = "{bench}"', f'deck = "benches/{bench}.sp"']
         if bench == "loop_stability":
-            lines.append('post = "python3 benches/loop_gain.py"')
+            lines.append('post = "python3 benches/loop_gain.py --state"')
     path = config_path(case)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -212,7 +216,7 @@ def write_table(rows, path):
                      f"{settings['passives']} |")
     lines += ["", "Block decks (loop_ota_dc, out_buffer_dc, out_buffer_stability, trim_mux_dc, sensor_code) run "
               "through benches/blocks/run.py with --set for every setting of the case. The sign-off decks "
-              "(function, dcpsr, startup, loop_stability) run through `signoff sim` on a configuration of one "
+              "(function, dcpsr, startup, loop_stability, cascode_margin, pin_levels) run through `signoff sim` on a configuration of one "
               "corner that crossings.py writes for each case (build/crossings/crossings_CASE.toml), so that "
               "cases can run side by side. These files are not committed and hold no limits. sensor_code is the whole sensor at trim codes 0 and 31, "
               "where the buffer input is lowest and highest. The out_buffer_stability phase margins are read "
