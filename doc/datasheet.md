@@ -42,6 +42,21 @@ The drawn core measures 373.5 um by 146.0 um (54532 um2, `signoff run signoff/pt
 | VPTAT load | 2 pF (the ADC's sampling capacitor) |
 | IBIAS load | the ADC's diode-connected sg13_hv_nmos (4 um / 2 um) |
 
+## Static inputs
+
+EN and TRIM4..TRIM0 are VDD-level CMOS inputs. Each is read through a long-channel inverter and a restoring inverter on VDD before it reaches any switch, and has a 1.3 Mohm pull-down to VSS.
+
+| Parameter | Min | Typ | Max | Unit | Condition |
+| --- | --- | --- | --- | --- | --- |
+| VIH | 0.7 VDD | | | V | EN, TRIM4..TRIM0 |
+| VIL | | | 0.3 VDD | V | EN, TRIM4..TRIM0 |
+| Input switching point | 0.454 VDD | 0.465 VDD | 0.475 VDD | V | first inverter |
+| Input current, pin high (pull-down) | 1.6 | 2.5 | 4.7 | uA | each input |
+| Input stage current, pin at VIL | | 0.17 | 0.36 | uA | each input, from VDD |
+| Input stage current, pin at VIH | | 0.11 | 0.23 | uA | each input, from VDD |
+
+The switching point and currents come from `python3 benches/blocks/run.py benches/blocks/pin_input.sp --corner C` (schematic), at tt for the typical column and at slow and fast, each at -40 and 125 C and 3.0 and 3.6 V, for the limits. A floating EN reads low, so the sensor is off, and a floating TRIM pin reads 0 (pin_levels bench, floating cases). The VPTAT shift with every pin at VIH or VIL and the supply current with EN at VIL are rows of the characteristics table.
+
 ## Electrical characteristics
 
 The corners are tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). Minimum and maximum are taken over the three corners and, where the Samples column says so, over 30 fixed-seed mismatch samples at each corner. Typical is tt without mismatch, and for the ripple rows the worst point at tt. Every figure is from run 6 (`.ci/run` on a clean clone, `signoff run signoff/caution_therm.toml`, commit e76ee9c, 2026-12-26) unless the row says otherwise; run 5 (commit 51ec7f4) gave the same figures. "Extracted core" means that ptat_core is simulated from its extracted netlist (capacitance only) and loop_ota, startup, trim_mux and out_buffer from their schematics; the sign-off table calls these runs schematic because not every cell is drawn.
@@ -82,19 +97,20 @@ A higher code raises VPTAT. One step is about 0.45 % of the slope (0.445 to 0.45
 
 - VPTAT is designed for the 2 pF sampling load. A larger or resistive load has not been simulated.
 - IBIAS is sourced from two cascoded mirror units and must be returned to VSS through the ADC's own diode. Over 0 to VDD - 0.7 V on the pin it changes by 0.088 % at tt, 0.0067 % at slow and 0.29 % at fast, and VPTAT by under 0.03 uV (`python3 benches/blocks/run.py benches/blocks/ibias_compliance.sp --corner C`, code 16, schematic core).
-- EN and TRIM4..TRIM0 are static VDD-level inputs, driven through 1 kohm in the benches. No bench changes the code while the sensor runs.
+- EN and TRIM4..TRIM0 are static VDD-level inputs with the levels of the static inputs table, driven through 1 kohm in the benches. A pin held high draws its pull-down current from the driver. No bench changes the code while the sensor runs.
 - With EN low, PGATE is pulled to VDD, so every mirror branch including IBIAS is off, and VPTAT is pulled to VSS (2.2 nV at the end of the start-up bench's 2 ms EN-low phase at tt).
 - VPTAT is within 1 % of its final value 20 us after the start of a 10 us supply ramp with EN tied to VDD, and 10 us after EN rises at a steady supply (worst 0.22 %, slow).
 - During the supply ramp VPTAT overshoots to about 2 V at slow and 1.9 V at tt before it settles (start-up plot below). Readings taken in the first 20 us after the ramp starts are not valid.
 
 ## Devices above the process rating
 
-The sg13_hv devices are rated for 3.3 V, while VDD reaches 3.6 V. The stress run `python3 benches/blocks/run.py benches/blocks/startup_stress.sp --corner fast` (3.6 V, 125 C, schematic, doc/startup.md) ramps the supply, holds EN low for 500 us and raises it again. It found the following devices above the 3.3 V for which sg13_hv devices are specified. A static input sees its voltage for as long as the supply is up, a power-down switch for as long as EN holds it off or on, and an EN-low stack for as long as EN is low. No lifetime figure for 3.6 V on these devices was taken from the kit's documents, so the list is for the integrator's reliability review.
+The sg13_hv devices are rated for 3.3 V, while VDD reaches 3.6 V. The input inverters and the trim NOR gates are listed from their netlists. The other devices come from the stress run `python3 benches/blocks/run.py benches/blocks/startup_stress.sp --corner fast` (3.6 V, 125 C, schematic, doc/startup.md), which ramps the supply, holds EN low for 500 us and raises it again, and found them above the 3.3 V for which sg13_hv devices are specified. The stress run has not been repeated since the input stages were added. A static input sees its voltage for as long as the supply is up, a power-down switch for as long as EN holds it off or on, and an EN-low stack for as long as EN is low. No lifetime figure for 3.6 V on these devices was taken from the kit's documents, so the list is for the integrator's reliability review.
 
 | Device | Cell | Voltage above 3.3 V | Condition |
 | --- | --- | --- | --- |
-| EN inverter PMOS and NMOS (xmenp, xmenn) | startup | Vgs 3.60 V, Vds 3.60 V | static input |
-| trim input gates, bits 0 to 4 | trim_mux | Vgs 3.60 V, Vds up to 3.66 V | static input |
+| EN input and ENB inverters (xmeip, xmein, xmerp, xmern, xmenp, xmenn) | startup | Vgs and Vds up to VDD | static input |
+| TRIM input inverters (xinp, xinn, xrsp, xrsn, bits 0 to 4) | trim_mux | Vgs and Vds up to VDD | static input |
+| NOR gates and their enable devices on VSEL (xinvp, xinvn, xbufp, xbufn, xinve, xbufe, xinvf, xbuff) | trim_mux | Vgs up to VSEL, which sits at VDD | static input |
 | power-down switches xmref, xmpoff, xmxoff | startup | Vgs 3.60 V | EN low or high |
 | power-down switch XMEN | loop_ota | Vgs 3.60 V | EN low or high |
 | power-down switch xoff_out | out_buffer | Vgs 3.60 V | EN low or high |
