@@ -17,7 +17,7 @@ rt2 TRIM2 0 1k
 rt1 TRIM1 0 1k
 rt0 TRIM0 0 1k
 
-* 10 ns breakpoints for 10 us from each edge of en: at -40 c the npn13G2 stopped the en case with
+* 5 ns breakpoints for 10 us from the start of each case, the supply ramp and the en edge: at -40 c the npn13G2 stopped the en case with
 * timestep too small 40 to 80 ns after the edge at 50 ns steps, and 10 ns steps over the whole
 * 2 ms would take five times as long
 vgrid GRID 0 pulse(0 1m {en_at} 5n 5n 0 10n 1000)

@@ -98,3 +98,12 @@ def test_config_holds_its_case_alone(tmp_path, monkeypatch):
 def test_jobs_below_one_is_refused():
     with pytest.raises(SystemExit):
         crossings.main(["--jobs", "0"])
+
+
+def test_table_names_its_run(tmp_path):
+    rows = crossings.rows_for("ff_wcs", "dcpsr", {"sens_c": 0.01})
+    table = tmp_path / "table.md"
+    crossings.write_table(rows, table, "commit abc1234")
+    assert "This table is from the run of commit abc1234." in table.read_text()
+    crossings.write_table(rows, table)
+    assert "This table is from the run of" not in table.read_text()

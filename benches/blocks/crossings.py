@@ -202,13 +202,14 @@ def run_bench(bench, case, cores):
     return figures
 
 
-def write_table(rows, path):
+def write_table(rows, path, label=""):
     misses = [row for row in rows if row["state"] in ("miss", "missing")]
+    run = f" This table is from the run of {label}." if label else ""
     lines = ["# Corner crossings", "",
              "Every block's shortest bench was run once at the crossings of process, supply, temperature and "
              "passive corners that the specification's ranges allow, outside sign-off. All figures are schematic, "
              "without mismatch, from `make crossings` (`python3 benches/blocks/crossings.py`). Any row can be "
-             "run again alone with the command in its last column.", "",
+             f"run again alone with the command in its last column.{run}", "",
              "## Cases", "",
              "| Case | Process | VDD (V) | Temperature (C) | res, cap, hbt |", "| --- | --- | --- | --- | --- |"]
     for case, settings in CASES.items():
@@ -252,6 +253,7 @@ def main(argv=None):
     parser.add_argument("--cores", default="", help="taskset core list for every run")
     parser.add_argument("--jobs", type=int, default=1, help="cases run side by side")
     parser.add_argument("--table", default=str(ROOT / "doc" / "corner_crossings.md"))
+    parser.add_argument("--label", default="", help="the design and date the run stands for, named in the table")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -276,7 +278,7 @@ def main(argv=None):
         table = ROOT / "build" / "crossings" / "corner_crossings.md"
     else:
         table = Path(args.table)
-    misses = write_table(rows, table)
+    misses = write_table(rows, table, args.label)
     print(f"{len(rows)} figures, {len(misses)} missed or missing, table in {table}")
     return 1 if misses else 0
 
