@@ -16,3 +16,9 @@ Without the shunt the EN-low operating point does not converge (gmin, source and
 **Cause:** a stall of the simulator, not of the circuit. The same circuit from the same 2 ms state restarts with a 5 us edge, and with the 100 ns edge once every node has 1 Tohm to ground, which draws under 4 pA from any net. The stall falls where the injectors pull PGATE and PCAS down and Q1 and Q2 go from the drifted near-zero state to full current at -40 C, and a shorter step does not clear it. The restart from the fully discharged EN-low point is the slowest of the four: the mirror runs at high current for about 6 us (VPTAT near 2.5 V, PGATE at 1.61 V) before the loop amplifier takes PGATE back, so it reaches 0.89 % 10 us after the edge, inside the startup row's 1 % but with little margin.
 
 **Fix:** none to the circuit for the stall. The record of the circuit's restart at this crossing is the table above.
+
+## On the repaired design
+
+With the pin input stages, the composite PCAS diode and the self-heating on in the schematic core, the same block deck at ss, -40 C, 3.6 V (same command, schematic, run beside clean-clone run 7) restarted in the shunted copy only: 0.93210 V 10 us after the edge against 0.93162 V final (0.052 %). The slow-edge copy stopped with timestep too small on xq2_32 at 2.0025 ms, during the 5 us edge, and the copy from the EN-low operating point stopped on xq1_1 at 10.07 us, 70 ns after its edge.
+
+The startup bench now has the 1 Tohm shunt in its EN case and a source of 5 ns breakpoints for 10 us from the start of each case (doc/startup.md, Simulation notes). In the crossing run of doc/corner_crossings.md it meets the startup row at six crossings and stops at ff and ss, -40 C, 3.6 V. Which copy stops changes with the step control and not with the circuit: with the shunt alone ff, -40 C, 3.0 V and ss, -40 C, 3.0 V with bcs passives stopped 70 to 80 ns after the EN edge and ss, -40 C, 3.6 V ran, and with the breakpoints added the first two ran and the last stopped. Every stop is on an npn13G2 of the core with its self-heating network, at -40 C and near zero current, and every run that gets past the edge settles within 0.19 % of its final value. The crossings keep these two cases without a figure, listed in signoff/pending as crossing_cold_stalls.
