@@ -17,12 +17,6 @@ rt2 TRIM2 0 1k
 rt1 TRIM1 0 1k
 rt0 TRIM0 0 1k
 
-* 5 ns breakpoints for 10 us from the start of each case, the supply ramp and the en edge: at -40 c the npn13G2 stopped the en case with
-* timestep too small 40 to 80 ns after the edge at 50 ns steps, and 10 ns steps over the whole
-* 2 ms would take five times as long
-vgrid GRID 0 pulse(0 1m {en_at} 5n 5n 0 10n 1000)
-rgrid GRID 0 1k
-
 xdut VDD 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VPTAT IBIAS caution_therm
 
 * adc loads

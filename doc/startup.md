@@ -190,4 +190,4 @@ Gate-source voltage above 3.3 V is seen by the EN and TRIM input gates and by th
 
 ## Simulation notes
 
-The npn13G2 stopped runs with timestep too small near zero collector current, at the start of the ramp and shortly after the EN edge, at a 100 ns or 200 ns step limit, and in the ramp case at 50 ns at -40 C with ff devices or 3.6 V (doc/failures/startup-cold-ramp-timestep.md). The bench holds the ramp case to 20 ns steps and the EN case to 50 ns, and a pulse source on an idle node (vgrid) sets a breakpoint every 5 ns for 10 us from the start of each case's edge, the supply ramp's and EN's. Without it the npn13G2 stopped the EN case 40 to 80 ns after the edge at ff and ss, -40 C and 3.0 V (crossings of the schematic core with the self-heating on), where 10 ns steps over the whole run passed at five times the cost. The EN case also puts 1 Tohm from every node to ground (`option rshunt=1e12`), which draws under 4 pA from any net: at ss, -40 C and 3.6 V the junction nets that drift during the EN-low phase otherwise stopped the run 40 ns after the edge, where a 5 us edge restarted the same state (doc/failures/crossing-restart-ss-cold.md). A failed operating point is not allowed to fall back to ngspice's transient operating point, and a run cut short or a measure that found nothing prints no figure.
+The npn13G2 stopped runs with timestep too small near zero collector current, at the start of the ramp and shortly after the EN edge, at a 100 ns or 200 ns step limit, and in the ramp case at 50 ns at -40 C with ff devices or 3.6 V (doc/failures/startup-cold-ramp-timestep.md). The bench holds the ramp case to 20 ns steps and the EN case to 50 ns. The EN case also puts 1 Tohm from every node to ground (`option rshunt=1e12`), which draws under 4 pA from any net: at ss, -40 C and 3.6 V the junction nets that drift during the EN-low phase otherwise stopped the run 40 ns after the edge, where a 5 us edge restarted the same state (doc/failures/crossing-restart-ss-cold.md). A failed operating point is not allowed to fall back to ngspice's transient operating point, and a run cut short or a measure that found nothing prints no figure.
