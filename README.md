@@ -77,13 +77,15 @@ Ripple shift of the filtered sensor at each point (extracted core), with the pla
 | fast, 3.0 V | 0.0372 (0.0359) | 0.0378 (0.0293) | 0.0708 (0.483) | 0.162 (2.91) |
 | fast, 3.5 V | 0.0174 (0.0178) | 0.0102 (0.0273) | 0.0355 (0.0981) | 0.155 (3.15) |
 
-On the schematic every filtered point was the core junction path alone, with Q1's base-emitter ripple from the loop amplifier's tail as its source (doc/failures/ripple-attempts.md); the drawn core adds the supply ripple that its wiring couples onto VA, which sets the 1 GHz points (0.144 C at slow on the schematic, 0.223 C extracted; doc/failures/extracted-ripple-coupling.md). The plain sensor keeps the trim switch tree's path as well. `make ripple-sweep` runs the bench between the row's frequencies at one corner; at fast and 3.0 V, 1, 2 and 5 points a decade from 1 MHz to 1 GHz, the filtered shift was 0.036 to 0.107 C on the schematic core (doc/ripple_sweep.md); the sweep was not run on the extracted core. The sizing printout (`make sizing`) puts the rectification model beside the ripple bench at tt (doc/filter_area.md). `make model-ripple` sets the model's shift at three points a decade beside these points (doc/model.md). signoff/pending lists four items that no sign-off row judges and that are still open: the input filter pole against the plan's eight times, the npn13G2 VBE below its model's stated range, an unexplained second DC state of the contributor deck, and a start-up crossing outside CI without a figure.
+On the schematic every filtered point was the core junction path alone, with Q1's base-emitter ripple from the loop amplifier's tail as its source (doc/failures/ripple-attempts.md); the drawn core adds the supply ripple that its wiring couples onto VA, which sets the 1 GHz points (0.144 C at slow on the schematic, 0.223 C extracted; doc/failures/extracted-ripple-coupling.md). The plain sensor keeps the trim switch tree's path as well. `make ripple-sweep` runs the bench between the row's frequencies at one corner; at fast and 3.0 V, 1, 2 and 5 points a decade from 1 MHz to 1 GHz, the filtered shift was 0.036 to 0.107 C on the schematic core (doc/ripple_sweep.md); the sweep was not run on the extracted core. The sizing printout (`make sizing`) puts the rectification model beside the ripple bench at tt (doc/filter_area.md). `make model-ripple` sets the model's shift at three points a decade beside these points (doc/model.md). signoff/pending lists five items that no sign-off row judges and that are still open: the input filter pole against the plan's eight times, the npn13G2 VBE below its model's stated range, the first landing's second DC state of the contributor deck, which was not reproduced on the present core, and two groups of corner crossings outside CI that have no figure because the simulator stops (the startup bench at ff and ss, -40 C, 3.6 V, and the pin level bench's operating point at ff, -40 C, 3.6 V and ff, 125 C, 3.0 V).
 
 ## Commands
 
 The sensor at typical, printing VPTAT against temperature (and writing doc/plots/vptat_typical.png):
 
     make typical
+
+On a fresh clone this also builds the drawn core, and it installs gdstk into `PYTHON_EXE` and numpy, matplotlib and pytest into `PYTHON` where they are missing.
 
 The tests:
 
@@ -96,7 +98,8 @@ Runs outside CI, each recorded in doc/ with its command:
 | Target | Run | Record |
 | --- | --- | --- |
 | `make ripple-sweep CORNER=fast VDD=3.0 JOBS=3` | the ripple bench at 1, 2 and 5 points a decade from 1 MHz to 1 GHz | doc/ripple_sweep.md |
-| `make crossings CORES=3,6` | every block's shortest bench at the corner crossings | doc/corner_crossings.md |
+| `make crossings JOBS=8` | every block's shortest bench and the cascode margin and pin level benches at the corner crossings, eight cases side by side | doc/corner_crossings.md |
+| `python3 benches/blocks/run.py benches/blocks/en_restart.sp --corner slow --set vdd=3.6 --set res=wcs` | the EN restart at ss, -40 C, 3.6 V with a slow edge, a 1 Tohm shunt and from the EN-low operating point | doc/failures/crossing-restart-ss-cold.md |
 | `make noise-contributors` | output noise by device at tt and fast | doc/noise.md |
 | `make contributors` | error spread at 125 C by mismatch group, 30 seeds at tt and fast | doc/error_contributors.md |
 | `make model-yield` | the model's error after the trim over 1000 mismatch draws a corner | doc/model.md |
@@ -106,8 +109,8 @@ Runs outside CI, each recorded in doc/ with its command:
 
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 - ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice, OSDI).
-- Python 3 with numpy, matplotlib and pytest.
-- For the layout, a Python with KLayout's `klayout` module (named by `PYTHON_EXE`) and gdstk, which `.ci/run` installs into it. The drawn core's DRC, LVS and extraction are made by `signoff`.
+- Python 3 with numpy, matplotlib and pytest, which `make test` and `make typical` install from PyPI where they are missing.
+- For the layout, a Python with KLayout's `klayout` module (named by `PYTHON_EXE`) and gdstk, which `make layout` installs into it from PyPI where it is missing. The drawn core's DRC, LVS and extraction are made by `signoff`.
 
 ## Layout of the project
 

@@ -21,4 +21,4 @@ Without the shunt the EN-low operating point does not converge (gmin, source and
 
 With the pin input stages, the composite PCAS diode and the self-heating on in the schematic core, the same block deck at ss, -40 C, 3.6 V (same command, schematic, run beside clean-clone run 7) restarted in the shunted copy only: 0.93210 V 10 us after the edge against 0.93162 V final (0.052 %). The slow-edge copy stopped with timestep too small on xq2_32 at 2.0025 ms, during the 5 us edge, and the copy from the EN-low operating point stopped on xq1_1 at 10.07 us, 70 ns after its edge.
 
-The startup bench now has the 1 Tohm shunt in its EN case and a source of 5 ns breakpoints for 10 us from the start of each case (doc/startup.md, Simulation notes). In the crossing run of doc/corner_crossings.md it meets the startup row at six crossings and stops at ff and ss, -40 C, 3.6 V. Which copy stops changes with the step control and not with the circuit: with the shunt alone ff, -40 C, 3.0 V and ss, -40 C, 3.0 V with bcs passives stopped 70 to 80 ns after the EN edge and ss, -40 C, 3.6 V ran, and with the breakpoints added the first two ran and the last stopped. Every stop is on an npn13G2 of the core with its self-heating network, at -40 C and near zero current, and every run that gets past the edge settles within 0.19 % of its final value. The crossings keep these two cases without a figure, listed in signoff/pending as crossing_cold_stalls.
+The startup bench now has the 1 Tohm shunt in its EN case (doc/startup.md, Simulation notes). In the first crossing run of the repaired design it met the startup row at six crossings, among them ss, -40 C, 3.6 V (0.049 %) and ff, -40 C, 3.6 V (0.0075 %), and stopped 70 to 80 ns after the EN edge at ff, -40 C, 3.0 V and at ss, -40 C, 3.0 V with bcs passives. A source of 5 ns breakpoints for 10 us from each case's start cleared those two (0.017 % and 0.13 %) but stopped ff, -40 C, 3.6 V in the supply ramp and ss, -40 C, 3.6 V after the EN edge in the second crossing run (doc/corner_crossings.md), and it stopped the EN case at tt in clean-clone run 7, so it was taken out again. Which copy stops changes with the step control and not with the circuit. Every stop is on an npn13G2 of the core with its self-heating network, near zero current, and every run that gets past the edge settles within 0.19 % of its final value. The two crossings without a figure are listed in signoff/pending as crossing_cold_stalls.
