@@ -31,24 +31,30 @@ Its main figure is a reading that holds within 0.25 C while 100 mV of supply rip
 
 ## Results
 
-The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and every row below simulates its extracted netlist, with the other blocks as schematics; the sign-off's table calls such a run schematic, because not every cell is drawn. The figures come from the sign-off of one `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/caution_therm.toml`, run 6, commit e76ee9c, started at 00:08 on 2026-12-26, 44.5 minutes in all), unless the row names another run. Every figure that run 5 (commit 51ec7f4) also made is equal in both runs. Corners: tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). Both sign-offs of the run ended in SIGNOFF PASS: signoff/caution_therm.toml with every row and both planted circuit faults, and signoff/ptat_core.toml with DRC, LVS, extraction, the collector_emitter row and the planted layout fault.
+The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and every row below simulates its extracted netlist, with the other blocks as schematics; the sign-off's table calls such a run schematic, because not every cell is drawn. The figures come from the sign-off of `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/caution_therm.toml`, run 7, commit a10db00, started at 06:18 on 2026-12-26), unless the row names another run. Run 7 ended in SIGNOFF FAIL for one reason: the startup bench's EN case stopped at tt with timestep too small, with a source of 5 ns breakpoints that the bench carried then. Every other row was met. The source was taken out (commit 0447c08), and the startup and supply_current figures marked (a) come from single runs of the bench as committed. Clean-clone run 8 (commit 0447c08) repeats the whole sign-off on that commit; doc/run_time.md records how it ended. Corners: tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). The last four rows are the project's own, beside the specification's rows.
 
 | Row | Limit | tt | slow | fast | State |
 | --- | --- | --- | --- | --- | --- |
-| function_typical, error after the 27 C trim (C) | at most 2.0 at tt | 0.0952 | | | met, extracted core |
-| function, the same at every corner, nominal devices (C) | at most 2.0 | 0.0952 | 0.104 | 0.591 | met, extracted core |
-| error, worst of 30 mismatch samples a corner (C) | at most 2.0 | 1.27 | 0.999 | 1.32 | met, extracted core |
-| ripple, worst over 1 MHz to 1 GHz and 3.0 and 3.5 V (C) | at most 0.25 | 0.187 | 0.223 | 0.162 | met, extracted core |
-| ripple_unfiltered, the same without the filters (C) | stretch, no limit | 4.94 | 6.86 | 3.15 | printed, schematic |
-| supply_sensitivity, per 100 mV over 3.0 to 3.6 V (C) | at most 0.1 | 0.000271 | 0.000223 | 0.0316 | met, extracted core |
-| startup, error 20 us after a 10 us ramp and 10 us after EN rises (%) | at most 1 | 0.0205 | 0.225 | 0.00976 | met, extracted core |
-| loop_phase_margin (deg) | at least 50 | 62.71 | 63.05 | 63.15 | met, extracted core |
+| function_typical, error after the 27 C trim (C) | at most 2.0 at tt | 0.0957 | | | met, extracted core |
+| function, the same at every corner, nominal devices (C) | at most 2.0 | 0.0957 | 0.111 | 0.591 | met, extracted core |
+| error, worst of 30 mismatch samples a corner (C) | at most 2.0 | 1.25 | 1.21 | 1.34 | met, extracted core |
+| ripple, worst over 1 MHz to 1 GHz and 3.0 and 3.5 V (C) | at most 0.25 | 0.193 | 0.231 | 0.159 | met, extracted core |
+| ripple_unfiltered, the same without the filters (C) | stretch, no limit | 5.13 | 7.11 | 3.27 | printed, schematic |
+| supply_sensitivity, per 100 mV over 3.0 to 3.6 V (C) | at most 0.1 | 0.000475 | 0.000515 | 0.00128 | met, extracted core |
+| startup, worst error from 20 us after a 10 us ramp and from 10 us after EN rises, state checked (%) | at most 1 | 0.0221 (a) | 0.241 (a) | 0.0108 (a) | met, extracted core |
+| loop_phase_margin, state checked (deg) | at least 50 | 62.79 | 63.12 | 63.23 | met, extracted core |
 | buffer_phase_margin (deg) | at least 50 | 78.89 | 79.14 | 77.15 | met, extracted core |
-| supply_current, ADC bias excluded (uA) | at most 100 at tt | 65.57 | | | met, extracted core |
+| supply_current, ADC bias excluded (uA) | at most 100 at tt | 68.12 (a) | | | met, extracted core |
 | noise, 1 Hz to 10 kHz, .noise estimate (C rms) | stretch, 0.05 | 0.0285 | 0.0246 | 0.0346 | printed, extracted core |
-| collector_emitter, largest npn13G2 VCE from -40 to 125 C (V) | at most 1.0 | | 0.783 (worst) | | met, extracted core (signoff/ptat_core.toml) |
-| model_agreement, model against transistors on VPTAT at the transistors' code (C) | at most 0.3 | 0.0157 | 0.0133 | 0.0108 | met, model against extracted core |
-| rectification_model, model over transistors, plain sensor, 3.0 V, 100 MHz | stretch, 0.5 to 2 | 1.64 | 0.820 | 1.03 | printed, model against schematic |
+| collector_emitter, largest npn13G2 VCE from -40 to 125 C (V) | at most 1.0 | | 0.783 (worst, run 6) | | met, extracted core (signoff/ptat_core.toml) |
+| model_agreement, model against transistors on VPTAT at the transistors' code (C) | at most 0.3 | 0.0143 | 0.0193 | 0.0124 | met, model against extracted core |
+| rectification_model, model over transistors, plain sensor, 3.0 V, 100 MHz | stretch, 0.5 to 2 | 1.58 | 0.810 | 0.982 | printed, model against schematic |
+| cascode_margin, smallest mirror cascode above saturation, 3.0 to 3.6 V, -40 to 125 C, codes 0 and 31 (V) | at least 0.1, project row | 0.231 | 0.269 | 0.185 | met, extracted core |
+| pin_levels, VPTAT shift with EN and TRIM at 0.7 and 0.3 VDD, 3.0 and 3.6 V (C) | at most 0.25, project row | 0.00108 | 0.000098 | 0.00117 | met, extracted core |
+| enable_low_current, supply current with EN at 0.3 VDD, 3.0 and 3.6 V (uA) | at most 3, project row | 1.56 | 1.03 | 2.19 | met, extracted core |
+| startup_mismatch, power-up from zero, worst of 30 samples, state checked (%) | at most 1, project row | 0.00814 | 0.455 | 0.0171 | met, extracted core |
+
+(a) Run 7 stopped the startup bench's EN case at tt with timestep too small, with a breakpoint source in the bench that was then taken out (doc/failures/crossing-restart-ss-cold.md). These figures come from single runs of the bench as committed, `signoff sim signoff/caution_therm.toml startup --corner C --samples 0` (extracted core), and are the rows that clean-clone run 8 (commit 0447c08) checks again.
 
 The drawn core against the schematic's estimates (extracted netlist of commit 51ec7f4, capacitance only):
 
@@ -66,18 +72,18 @@ The drawn core against the schematic's estimates (extracted netlist of commit 51
 
 The plot above is generated: `make typical` writes it with benches/vptat_table.py from the function bench at tt (schematic).
 
-Ripple shift of the filtered sensor at each point (extracted core), with the plain sensor's in brackets (schematic, C, same run):
+Ripple shift of the filtered sensor at each point (extracted core), with the plain sensor's in brackets (schematic, C, run 7):
 
 | Corner, supply | 1 MHz | 10 MHz | 100 MHz | 1 GHz |
 | --- | --- | --- | --- | --- |
-| tt, 3.0 V | 0.00748 (0.00969) | 0.00115 (0.0303) | 0.0407 (0.0357) | 0.187 (4.94) |
-| tt, 3.5 V | 0.00552 (0.00796) | 0.00102 (0.0427) | 0.0383 (0.0686) | 0.178 (4.75) |
-| slow, 3.0 V | 0.00629 (0.012) | 0.00106 (0.052) | 0.0574 (0.17) | 0.223 (6.86) |
-| slow, 3.5 V | 0.00561 (0.0113) | 0.000526 (0.0579) | 0.0549 (0.211) | 0.213 (6.52) |
-| fast, 3.0 V | 0.0372 (0.0359) | 0.0378 (0.0293) | 0.0708 (0.483) | 0.162 (2.91) |
-| fast, 3.5 V | 0.0174 (0.0178) | 0.0102 (0.0273) | 0.0355 (0.0981) | 0.155 (3.15) |
+| tt, 3.0 V | 0.00743 (0.00959) | 0.00120 (0.0302) | 0.0392 (0.0395) | 0.193 (5.13) |
+| tt, 3.5 V | 0.00551 (0.00789) | 0.00104 (0.0425) | 0.0369 (0.0644) | 0.185 (4.93) |
+| slow, 3.0 V | 0.00629 (0.0119) | 0.00105 (0.0516) | 0.0553 (0.162) | 0.231 (7.11) |
+| slow, 3.5 V | 0.00563 (0.0112) | 0.000510 (0.0575) | 0.0528 (0.203) | 0.221 (6.77) |
+| fast, 3.0 V | 0.0174 (0.0164) | 0.000181 (0.0428) | 0.0284 (0.398) | 0.159 (3.23) |
+| fast, 3.5 V | 0.00731 (0.00765) | 0.000132 (0.0172) | 0.0246 (0.109) | 0.150 (3.27) |
 
-On the schematic every filtered point was the core junction path alone, with Q1's base-emitter ripple from the loop amplifier's tail as its source (doc/failures/ripple-attempts.md); the drawn core adds the supply ripple that its wiring couples onto VA, which sets the 1 GHz points (0.144 C at slow on the schematic, 0.223 C extracted; doc/failures/extracted-ripple-coupling.md). The plain sensor keeps the trim switch tree's path as well. `make ripple-sweep` runs the bench between the row's frequencies at one corner; at fast and 3.0 V, 1, 2 and 5 points a decade from 1 MHz to 1 GHz, the filtered shift was 0.036 to 0.107 C on the schematic core (doc/ripple_sweep.md); the sweep was not run on the extracted core. The sizing printout (`make sizing`) puts the rectification model beside the ripple bench at tt (doc/filter_area.md). `make model-ripple` sets the model's shift at three points a decade beside these points (doc/model.md). signoff/pending lists five items that no sign-off row judges and that are still open: the input filter pole against the plan's eight times, the npn13G2 VBE below its model's stated range, the first landing's second DC state of the contributor deck, which was not reproduced on the present core, and two groups of corner crossings outside CI that have no figure because the simulator stops (the startup bench at ff and ss, -40 C, 3.6 V, and the pin level bench's operating point at ff, -40 C, 3.6 V and ff, 125 C, 3.0 V).
+On the schematic every filtered point was the core junction path alone, with Q1's base-emitter ripple from the loop amplifier's tail as its source (doc/failures/ripple-attempts.md); the drawn core adds the supply ripple that its wiring couples onto VA, which sets the 1 GHz points (0.144 C at slow on the schematic, 0.223 C extracted in run 6; doc/failures/extracted-ripple-coupling.md). The composite PCAS diode moved the slow 1 GHz point to 0.231 C, with 0.019 C left to the limit, and took the fast points at 1 and 10 MHz down (0.0372 and 0.0378 C at 3.0 V in run 6), because the cascodes no longer leave saturation there (doc/loop_ota.md). The plain sensor keeps the trim switch tree's path as well. `make ripple-sweep` runs the bench between the row's frequencies at one corner; at fast and 3.0 V, 1, 2 and 5 points a decade from 1 MHz to 1 GHz, the filtered shift was 0.036 to 0.107 C on the schematic core (doc/ripple_sweep.md); the sweep was not run on the extracted core. The sizing printout (`make sizing`) puts the rectification model beside the ripple bench at tt (doc/filter_area.md). `make model-ripple` sets the model's shift at three points a decade beside these points (doc/model.md). signoff/pending lists five items that no sign-off row judges and that are still open: the input filter pole against the plan's eight times, the npn13G2 VBE below its model's stated range, the first landing's second DC state of the contributor deck, which was not reproduced on the present core, and two groups of corner crossings outside CI that have no figure because the simulator stops (the startup bench's EN case at ff and ss, -40 C, 3.0 V, and the pin level bench's operating point at ff, -40 C, 3.6 V and ff, 125 C, 3.0 V).
 
 ## Commands
 
