@@ -314,11 +314,13 @@ a project row of signoff/caution_therm.toml or by a recorded run. Runs written a
        (doc/loop_ota.md, doc/failures/cascode-headroom.md). The unit nodes N1 to N11 are labelled
        in the drawn core so that the margin is read from node voltages.
      - Row cascode_margin (benches/cascode_margin.sp, at least 0.1 V from 3.0 to 3.6 V, -40 to
-       125 C, codes 0 and 31). ``signoff sim cascode_margin``: 0.231 V at tt, 0.269 V at slow,
+       125 C, codes 0 and 31). Clean-clone run 7: 0.231 V at tt, 0.269 V at slow,
        0.185 V at fast (BBUF2 at 3.0 V, 125 C, code 31 in each), against -0.120 V at fast with
        the old diode. Fast supply sensitivity 0.0316 C before, 0.00128 C after (``signoff sim
-       dcpsr fast``). Fast 1 MHz ripple at 3.0 V: 0.0372 C before, 0.0275 C after, the plain
-       sensor 0.0358 and 0.0265 C (``signoff sim ripple fast`` at that point alone).
+       dcpsr fast``, and in clean-clone run 7). Fast 1 MHz ripple at 3.0 V: 0.0372 C before,
+       0.0275 C after, the plain sensor 0.0358 and 0.0265 C (``signoff sim ripple fast`` at that
+       point alone), and 0.0174 C (plain 0.0164 C) in run 7 with the pin input stages also in.
+       Met in run 7 at every corner with the same figures.
    * - S2
      - EN at 3.0 V with VDD at 3.6 V left VPTAT 14.6 C low at tt and at 0.46 V at fast,
        because the PGATE power-down switch took the raw pin.
@@ -328,8 +330,8 @@ a project row of signoff/caution_therm.toml or by a recorded run. Runs written a
        reads low (doc/startup.md, "Static inputs"). VIH is 0.7 VDD and VIL 0.3 VDD.
      - Rows pin_levels (at most 0.25 C) and enable_low_current (at most 3 uA), both at 3.0 and
        3.6 V, and the planted fault en_no_restore, which feeds the raw pin to xmpoff again and
-       must fail pin_levels. ``signoff sim pin_levels``: at most 0.0012 C and 2.19 uA over the
-       three corners.
+       must fail pin_levels. Met in clean-clone run 7: at most 0.0012 C and 2.19 uA over the
+       three corners and both supplies.
    * - S3
      - The schematic core turned the npn13G2 self-heating off on the claim that each device
        dissipates under a microwatt. Q1's devices dissipate about 2.6 uW, and the extracted core
@@ -337,7 +339,11 @@ a project row of signoff/caution_therm.toml or by a recorded run. Runs written a
      - medium
      - ``selft=0`` is removed, so the schematic, plain and extracted cores simulate the same
        physics (doc/failures/npn-self-heating-stall.md).
-     - Every row, and the crossing run (doc/corner_crossings.md).
+     - Every row of clean-clone run 7, and the crossing run of the repaired design
+       (doc/corner_crossings.md). With the self-heating on, the schematic core's crossings at
+       -40 C stop the startup bench at two crossings and the pin level bench's operating point at
+       two more, which are listed in signoff/pending (crossing_cold_stalls,
+       crossing_pin_levels_op).
    * - S4
      - The startup figure compared VPTAT at one instant with its own final value, so a run
        settling into a wrong state scored near zero, and loop_stability judged phase and gain
@@ -349,6 +355,10 @@ a project row of signoff/caution_therm.toml or by a recorded run. Runs written a
        point, and benches/loop_gain.py prints the phase margin as failed outside that state.
        cascode_margin and pin_levels make the same checks.
      - Rows startup and loop_phase_margin (doc/startup.md, "State checks"; tests/test_loop_gain.py).
+       loop_phase_margin met in clean-clone run 7 (62.8 to 63.2 deg, normal state at every
+       corner). The startup bench of run 7 stopped at tt in its EN case with a breakpoint
+       source that was then taken out; as committed it gives 0.0221, 0.241 and 0.0108 % at tt,
+       slow and fast (single runs, extracted core).
    * - S5
      - The contributor deck's second DC state (seed 17) was never diagnosed on the present core,
        and every mismatch run started from nodesets near the normal state.
@@ -359,8 +369,9 @@ a project row of signoff/caution_therm.toml or by a recorded run. Runs written a
        (doc/failures/contributors-fallback-state.md). The power-up from zero with mismatch is a
        row of its own.
      - Row startup_mismatch (benches/startup_mismatch.sp, 30 samples at every corner, from zero
-       with no nodeset). dc_second_state stays in signoff/pending for the first landing's state,
-       which was not reproduced.
+       with no nodeset). Met in clean-clone run 7: every sample in the normal state, worst
+       0.0081 % at tt, 0.455 % at slow and 0.0171 % at fast. dc_second_state stays in
+       signoff/pending for the first landing's state, which was not reproduced.
    * - S6
      - Drawing the other blocks adds wiring from VDD, PCAS and CTRL onto VA, VB, INP, INN and
        TAIL, and the ripple row has little margin.
