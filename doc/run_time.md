@@ -14,8 +14,9 @@ Every run is `.ci/run` in a fresh clone with an empty HOME on this machine's eig
 | 4 | 49ceab8 | 19:49 | 2520 s (42.0 min) | 2364 s | fast 1 GHz, 3.0 V: 24.9 min (slow 1 GHz, 3.0 V: 15.2 min) | 14.5 min |
 | 5 | 51ec7f4 | 21:16 | 2183 s (36.4 min) | 1991 s | tt 1 GHz, 3.0 V: 19.4 min (slow 1 GHz, 3.0 V: 15.2 min) | 12.7 min |
 | 6 | e76ee9c | 00:08 (26th) | 2667 s (44.5 min) | 2505 s for caution_therm | tt 1 GHz, 3.0 V: 25.4 min (slow 1 GHz, 3.0 V: 19.6 min) | 13.0 min |
+| 7 | a10db00 | 06:18 (26th) | 4307 s (71.8 min) | 3279 s for the rows of caution_therm, 790 s for its faults | 1 GHz decks from 15.5 to 44.2 min | 15.5 min |
 
-Runs 1 to 3 simulate the schematic core, runs 4 to 6 the extracted core (the sign-off then also runs signoff/ptat_core.toml, about 1.5 minutes). Runs 1 and 2 used the sparse solver in the ripple deck, run 3 KLU at every corner, runs 4 to 6 KLU at the slow corner only. During run 1 the crossing run (`make crossings CORES=3,6`) shared two of the cores for its first half hour, and a one-core test of the start-up crossing the next 13 minutes; run 2 had the machine to itself. During run 3 the kit's DRC deck and LVS ran on single layout blocks (about 15 s each, on one or two cores), and three single-corner benches ran beside it for about four minutes (`signoff sim signoff/caution_therm.toml function --corner tt`, `loop_stability --corner slow`, and `signoff run signoff/ptat_core.toml` on two cores). Run 3's figures equal run 2's except the ripple rows, which differ by at most 4e-5 C (KLU against sparse). During run 4 a diagnosis of the ripple row (nine single-thread ripple decks, doc/failures/extracted-ripple-coupling.md) and four single ripple decks shared the machine from its 20th minute; run 5 had the machine to itself, and so did run 6, which added the model bench (three runs of about 4 minutes each under load) and the second planted circuit fault (the function row at three corners; both circuit faults together took 78 s).
+Runs 1 to 3 simulate the schematic core, runs 4 to 7 the extracted core (the sign-off then also runs signoff/ptat_core.toml, about 1.5 minutes). Runs 1 and 2 used the sparse solver in the ripple deck, run 3 KLU at every corner, runs 4 to 6 KLU at the slow corner only. During run 1 the crossing run (`make crossings CORES=3,6`) shared two of the cores for its first half hour, and a one-core test of the start-up crossing the next 13 minutes; run 2 had the machine to itself. During run 3 the kit's DRC deck and LVS ran on single layout blocks (about 15 s each, on one or two cores), and three single-corner benches ran beside it for about four minutes (`signoff sim signoff/caution_therm.toml function --corner tt`, `loop_stability --corner slow`, and `signoff run signoff/ptat_core.toml` on two cores). Run 3's figures equal run 2's except the ripple rows, which differ by at most 4e-5 C (KLU against sparse). During run 4 a diagnosis of the ripple row (nine single-thread ripple decks, doc/failures/extracted-ripple-coupling.md) and four single ripple decks shared the machine from its 20th minute; run 5 had the machine to itself, and so did run 6, which added the model bench (three runs of about 4 minutes each under load) and the second planted circuit fault (the function row at three corners; both circuit faults together took 78 s).
 
 In run 3 the sign-off ran the function bench's 93 runs for its first 6.5 minutes, started the six 1 GHz decks between 6.5 and 8.9 minutes, and ended 23.2 minutes in when the last of them (fast, 3.5 V) finished; the start-up, stability, noise and supply decks and the planted fault ran beside them. Before the sign-off, `make -j 8 sizing` (the gm/ID sweeps and the six ac runs of the rectification model) and the tests take about 1.5 minutes.
 
@@ -43,3 +44,19 @@ In run 3 the sign-off ran the function bench's 93 runs for its first 6.5 minutes
 ## State
 
 Run 3 took 24.8 minutes on the schematic core, under the 45 minutes asked of that revision and the 30 minutes that the specification aims at. With the extracted core, run 5 took 36.4 minutes, under the 60 minutes allowed for the drawn core and above the 30-minute aim. The extracted core's larger netlist made the function bench's 93 runs take 12.7 minutes (6.5 on the schematic) and the sparse 1 GHz decks at tt and fast 18 to 19 minutes; the slow decks with KLU took 15 minutes. The 1 GHz decks at tt and fast are now the critical path. In run 6 the function bench's 93 runs took 13.5 minutes, the 1 GHz decks started 13.0 to 16.0 minutes in and ran 19.4 to 25.4 minutes beside the model bench, the start-up bench (15.1 minutes at slow) and the rest, and the whole `.ci/run` took 44.5 minutes, still under the 60 minutes allowed.
+
+Run 7 added the project rows cascode_margin, pin_levels, enable_low_current and startup_mismatch and the planted fault en_no_restore. Its run folders give the core-minutes of each bench and the minute at which its first run started and its last ended:
+
+| Bench | Core-minutes | Start (min) | End (min) |
+| --- | --- | --- | --- |
+| function | 129.6 | 0.0 | 17.6 |
+| ripple | 157.8 | 15.5 | 44.2 |
+| startup | 8.8 (tt stopped early) | 21.6 | 26.7 |
+| cascode_margin | 25.3 | 30.7 | 43.6 |
+| startup_mismatch | 79.5 | 36.3 | 51.9 |
+| pin_levels | 8.3 | 51.6 | 54.6 |
+| fault en_no_restore (pin_levels on the patched copy) | 25.5 | 54.7 | 67.8 |
+| fault buffer_pair_length (function) | 3.5 | 54.7 | 57.2 |
+| fault buffer_miller_length (buffer_stability) | 0.5 | 54.7 | 55.0 |
+
+The other benches took under a core-minute each. The sign-off ran the project rows after the ripple decks and the faults after every row, so startup_mismatch, pin_levels and the faults added about 24 minutes to the end of the run. On the patched copy of en_no_restore most operating points fail and go through gmin, source and transient stepping before the run is voided, so that fault alone took 13 minutes on two cores. The whole `.ci/run` took 71.8 minutes, over the 60 minutes allowed with the drawn core, and is listed in signoff/pending as ci_time.
