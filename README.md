@@ -31,7 +31,7 @@ Its main figure is a reading that holds within 0.25 C while 100 mV of supply rip
 
 ## Results
 
-The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and every row below simulates its extracted netlist, with the other blocks as schematics; the sign-off's table calls such a run schematic, because not every cell is drawn. The figures come from the sign-off of `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/caution_therm.toml`, run 7, commit a10db00, started at 06:18 on 2026-12-26), unless the row names another run. Run 7 ended in SIGNOFF FAIL for one reason: the startup bench's EN case stopped at tt with timestep too small, with a source of 5 ns breakpoints that the bench carried then. Every other row was met. The source was taken out (commit 0447c08), and the startup and supply_current figures marked (a) come from single runs of the bench as committed. Clean-clone run 8 (commit 0447c08) repeats the whole sign-off on that commit; doc/run_time.md records how it ended. Corners: tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). The last four rows are the project's own, beside the specification's rows.
+The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and every row below simulates its extracted netlist, with the other blocks as schematics; the sign-off's table calls such a run schematic, because not every cell is drawn. The figures come from the sign-off of `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/caution_therm.toml`, run 7, commit a10db00, started at 06:18 on 2026-12-26, 71.8 minutes in all, over the 60 minutes allowed; doc/run_time.md), unless the row names another run. signoff/ptat_core.toml ended in SIGNOFF PASS, with DRC, LVS, extraction, the collector_emitter row and the planted layout fault, and signoff/caution_therm.toml caught its three planted circuit faults. signoff/caution_therm.toml ended in SIGNOFF FAIL for one reason: the startup bench's EN case stopped at tt with timestep too small, with a source of 5 ns breakpoints that the bench carried then. Every other row was met. The source was taken out (commit 0447c08), and the startup and supply_current figures marked (a) come from single runs of the bench as committed. Clean-clone run 8 (commit 0447c08) repeats the whole sign-off on that commit; doc/run_time.md records how it ended. Corners: tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). The last four rows are the project's own, beside the specification's rows.
 
 | Row | Limit | tt | slow | fast | State |
 | --- | --- | --- | --- | --- | --- |
@@ -46,7 +46,7 @@ The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and 
 | buffer_phase_margin (deg) | at least 50 | 78.89 | 79.14 | 77.15 | met, extracted core |
 | supply_current, ADC bias excluded (uA) | at most 100 at tt | 68.12 (a) | | | met, extracted core |
 | noise, 1 Hz to 10 kHz, .noise estimate (C rms) | stretch, 0.05 | 0.0285 | 0.0246 | 0.0346 | printed, extracted core |
-| collector_emitter, largest npn13G2 VCE from -40 to 125 C (V) | at most 1.0 | | 0.783 (worst, run 6) | | met, extracted core (signoff/ptat_core.toml) |
+| collector_emitter, largest npn13G2 VCE from -40 to 125 C (V) | at most 1.0 | 0.779 | 0.783 | 0.777 met, extracted core (signoff/ptat_core.toml) |
 | model_agreement, model against transistors on VPTAT at the transistors' code (C) | at most 0.3 | 0.0143 | 0.0193 | 0.0124 | met, model against extracted core |
 | rectification_model, model over transistors, plain sensor, 3.0 V, 100 MHz | stretch, 0.5 to 2 | 1.58 | 0.810 | 0.982 | printed, model against schematic |
 | cascode_margin, smallest mirror cascode above saturation, 3.0 to 3.6 V, -40 to 125 C, codes 0 and 31 (V) | at least 0.1, project row | 0.231 | 0.269 | 0.185 | met, extracted core |
@@ -83,7 +83,7 @@ Ripple shift of the filtered sensor at each point (extracted core), with the pla
 | fast, 3.0 V | 0.0174 (0.0164) | 0.000181 (0.0428) | 0.0284 (0.398) | 0.159 (3.23) |
 | fast, 3.5 V | 0.00731 (0.00765) | 0.000132 (0.0172) | 0.0246 (0.109) | 0.150 (3.27) |
 
-On the schematic every filtered point was the core junction path alone, with Q1's base-emitter ripple from the loop amplifier's tail as its source (doc/failures/ripple-attempts.md); the drawn core adds the supply ripple that its wiring couples onto VA, which sets the 1 GHz points (0.144 C at slow on the schematic, 0.223 C extracted in run 6; doc/failures/extracted-ripple-coupling.md). The composite PCAS diode moved the slow 1 GHz point to 0.231 C, with 0.019 C left to the limit, and took the fast points at 1 and 10 MHz down (0.0372 and 0.0378 C at 3.0 V in run 6), because the cascodes no longer leave saturation there (doc/loop_ota.md). The plain sensor keeps the trim switch tree's path as well. `make ripple-sweep` runs the bench between the row's frequencies at one corner; at fast and 3.0 V, 1, 2 and 5 points a decade from 1 MHz to 1 GHz, the filtered shift was 0.036 to 0.107 C on the schematic core (doc/ripple_sweep.md); the sweep was not run on the extracted core. The sizing printout (`make sizing`) puts the rectification model beside the ripple bench at tt (doc/filter_area.md). `make model-ripple` sets the model's shift at three points a decade beside these points (doc/model.md). signoff/pending lists five items that no sign-off row judges and that are still open: the input filter pole against the plan's eight times, the npn13G2 VBE below its model's stated range, the first landing's second DC state of the contributor deck, which was not reproduced on the present core, and two groups of corner crossings outside CI that have no figure because the simulator stops (the startup bench's EN case at ff and ss, -40 C, 3.0 V, and the pin level bench's operating point at ff, -40 C, 3.6 V and ff, 125 C, 3.0 V).
+On the schematic every filtered point was the core junction path alone, with Q1's base-emitter ripple from the loop amplifier's tail as its source (doc/failures/ripple-attempts.md); the drawn core adds the supply ripple that its wiring couples onto VA, which sets the 1 GHz points (0.144 C at slow on the schematic, 0.223 C extracted in run 6; doc/failures/extracted-ripple-coupling.md). The composite PCAS diode moved the slow 1 GHz point to 0.231 C, with 0.019 C left to the limit, and took the fast points at 1 and 10 MHz down (0.0372 and 0.0378 C at 3.0 V in run 6), because the cascodes no longer leave saturation there (doc/loop_ota.md). The plain sensor keeps the trim switch tree's path as well. `make ripple-sweep` runs the bench between the row's frequencies at one corner; at fast and 3.0 V, 1, 2 and 5 points a decade from 1 MHz to 1 GHz, the filtered shift was 0.036 to 0.107 C on the schematic core (doc/ripple_sweep.md); the sweep was not run on the extracted core. The sizing printout (`make sizing`) puts the rectification model beside the ripple bench at tt (doc/filter_area.md). `make model-ripple` sets the model's shift at three points a decade beside these points (doc/model.md). signoff/pending lists six items that no sign-off row judges and that are still open: the CI run time over 60 minutes, the input filter pole against the plan's eight times, the npn13G2 VBE below its model's stated range, the first landing's second DC state of the contributor deck, which was not reproduced on the present core, and two groups of corner crossings outside CI that have no figure because the simulator stops (the startup bench's EN case at ff and ss, -40 C, 3.0 V, and the pin level bench's operating point at ff, -40 C, 3.6 V and ff, 125 C, 3.0 V).
 
 ## Commands
 
