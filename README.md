@@ -46,7 +46,7 @@ The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and 
 | buffer_phase_margin (deg) | at least 50 | 78.89 | 79.14 | 77.15 | met, extracted core |
 | supply_current, ADC bias excluded (uA) | at most 100 at tt | 68.12 (a) | | | met, extracted core |
 | noise, 1 Hz to 10 kHz, .noise estimate (C rms) | stretch, 0.05 | 0.0285 | 0.0246 | 0.0346 | printed, extracted core |
-| collector_emitter, largest npn13G2 VCE from -40 to 125 C (V) | at most 1.0 | 0.779 | 0.783 | 0.777 met, extracted core (signoff/ptat_core.toml) |
+| collector_emitter, largest npn13G2 VCE from -40 to 125 C (V) | at most 1.0 | 0.779 | 0.783 | 0.777 | met, extracted core (signoff/ptat_core.toml) |
 | model_agreement, model against transistors on VPTAT at the transistors' code (C) | at most 0.3 | 0.0143 | 0.0193 | 0.0124 | met, model against extracted core |
 | rectification_model, model over transistors, plain sensor, 3.0 V, 100 MHz | stretch, 0.5 to 2 | 1.58 | 0.810 | 0.982 | printed, model against schematic |
 | cascode_margin, smallest mirror cascode above saturation, 3.0 to 3.6 V, -40 to 125 C, codes 0 and 31 (V) | at least 0.1, project row | 0.231 | 0.269 | 0.185 | met, extracted core |
