@@ -111,19 +111,18 @@ The startup bench has two cases in one run. In the first, the supply ramps from 
 
 The final value of each case is the mean VPTAT over its last 5 us. The error of a case is the largest distance of VPTAT from that final value, from 20 us to the end in the ramp case and from 10 us after the EN edge to the end in the EN case, in percent of the final value. A run whose final state is not the normal one prints the figure as failed (see State checks below). The bench prints settle_ramp_pct and settle_enable_pct, the worse of the two as settle_error_pct, and the supply current over the last 5 us of the ramp case, less the IBIAS current, as idd_ua.
 
-Results with the extracted core and the other blocks as schematics (`signoff sim signoff/caution_therm.toml startup --corner C --samples 0`):
+Results of the bench as committed, with the pin input stages, the composite PCAS diode and the EN case's shunt, extracted core and the other blocks as schematics (`signoff sim signoff/caution_therm.toml startup --corner C --samples 0`, single runs beside clean-clone runs 7 and 8):
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
-| settle_ramp_pct | 0.0038298 | 0.22067 | 0.0080675 |
-| settle_enable_pct | 0.019732 | 0.16791 | 0.0096936 |
-| settle_error_pct (limit 1 %) | 0.019732 | 0.22067 | 0.0096936 |
-| idd_ua (limit 100 uA at tt) | 65.572 | 46.592 | 95.067 |
-| final VPTAT, ramp / EN case (V) | 1.2011 / 1.2011 | 0.93162 / 0.93162 | 1.5990 / 1.5990 |
-| VA - VB at the end (uV) | 4.0 | 1.7 | 13.1 |
-| run time (minutes) | 2.0 | 10.4 | 2.5 |
+| settle_ramp_pct | 0.0054117 | 0.24098 | 0.010507 |
+| settle_enable_pct | 0.022146 | 0.1921 | 0.010757 |
+| settle_error_pct (limit 1 %) | 0.022146 | 0.24098 | 0.010757 |
+| idd_ua (limit 100 uA at tt) | 68.118 | 48.185 | 99.725 |
+| final VPTAT, ramp / EN case (V) | 1.2011 / 1.2011 | 0.93161 / 0.93162 | 1.599 / 1.599 |
+| VA - VB at the end, ramp / EN case (uV) | 4.1 / 3.3 | 1.7 / 0.9 | 13.4 / 12.4 |
 
-At slow the ramp case's error is VPTAT at 20 us itself, 0.9337 V against 0.9316 V, still falling towards its final value. In the same runs PCAS was at VDD at the end of the 2 ms EN-low phase at all three corners (pcas_off_v 3.3, 3.0 and 3.6 V).
+At slow the ramp case's error is VPTAT at 20 us itself, 0.9338 V against 0.9316 V, still falling towards its final value. The supply current includes the pull-down current of TRIM4, which the bench ties to the supply (2.5 uA at tt). The bench took 2.0, 10.4 and 2.5 minutes at tt, slow and fast before these changes. In the same runs PCAS was at VDD at the end of the 2 ms EN-low phase at all three corners (pcas_off_v 3.3, 3.0 and 3.6 V).
 
 ## State checks
 
