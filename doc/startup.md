@@ -122,7 +122,7 @@ Results of the bench as committed, with the pin input stages, the composite PCAS
 | final VPTAT, ramp / EN case (V) | 1.2011 / 1.2011 | 0.93161 / 0.93162 | 1.599 / 1.599 |
 | VA - VB at the end, ramp / EN case (uV) | 4.1 / 3.3 | 1.7 / 0.9 | 13.4 / 12.4 |
 
-At slow the ramp case's error is VPTAT at 20 us itself, 0.9338 V against 0.9316 V, still falling towards its final value. The supply current includes the pull-down current of TRIM4, which the bench ties to the supply (2.5 uA at tt). The bench took 2.0, 10.4 and 2.5 minutes at tt, slow and fast before these changes. In the same runs PCAS was at VDD at the end of the 2 ms EN-low phase at all three corners (pcas_off_v 3.3, 3.0 and 3.6 V).
+At slow the ramp case's error is VPTAT at 20 us itself, 0.9339 V against 0.9316 V, still falling towards its final value. The supply current includes the pull-down current of TRIM4, which the bench ties to the supply (2.5 uA at tt). The bench took 2.0, 10.4 and 2.5 minutes at tt, slow and fast before these changes. In the same runs PCAS was at VDD at the end of the 2 ms EN-low phase at all three corners (pcas_off_v 3.3, 3.0 and 3.6 V).
 
 ## State checks
 
