@@ -87,7 +87,7 @@ VDD ?= 3.0
 LOW ?= 1e6
 HIGH ?= 1e9
 ripple-sweep: netlists
-	$(PYTHON) scripts/ripple_sweep.py --corner $(CORNER) --vdd $(VDD) --low $(LOW) --high $(HIGH) --jobs $(or $(JOBS),1) $(if $(LABEL),--label "$(LABEL)") $(if $(CORES),--cores $(CORES))
+	$(PYTHON) scripts/ripple_sweep.py --corner $(CORNER) --vdd $(VDD) --low $(LOW) --high $(HIGH) --jobs $(or $(JOBS),1) $(if $(CORES),--cores $(CORES))
 
 # slope error at 125 c by mismatch group, 30 seeds at tt and fast, about 840 runs
 contributors: netlists
