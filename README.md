@@ -31,7 +31,7 @@ Its main figure is a reading that holds within 0.25 C while 100 mV of supply rip
 
 ## Results
 
-The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and every row below simulates its extracted netlist, with the other blocks as schematics; the sign-off's table calls such a run schematic, because not every cell is drawn. The figures come from the sign-off of `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/caution_therm.toml`, run 7, commit a10db00, started at 06:18 on 2026-12-26, 71.8 minutes in all, over the 60 minutes allowed; doc/run_time.md), unless the row names another run. signoff/ptat_core.toml ended in SIGNOFF PASS, with DRC, LVS, extraction, the collector_emitter row and the planted layout fault, and signoff/caution_therm.toml caught its three planted circuit faults. signoff/caution_therm.toml ended in SIGNOFF FAIL for one reason: the startup bench's EN case stopped at tt with timestep too small, with a source of 5 ns breakpoints that the bench carried then. Every other row was met. The source was taken out (commit 0447c08), and the startup and supply_current figures marked (a) come from single runs of the bench as committed. Clean-clone run 8 (commit 0447c08) repeated the sign-off on that commit: every row of signoff/caution_therm.toml was met (14 of 14 items in 3125 s), with the startup figures marked (a). Its planted faults and signoff/ptat_core.toml were still running when this revision was committed, so run 8's verdict is not recorded here. Corners: tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). The last four rows are the project's own, beside the specification's rows.
+The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and every row below simulates its extracted netlist, with the other blocks as schematics; the sign-off's table calls such a run schematic, because not every cell is drawn. The figures come from the sign-off of `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/caution_therm.toml`, run 7, commit a10db00, started at 06:18 on 2026-12-26, 71.8 minutes in all, over the 60 minutes allowed; doc/run_time.md), unless the row names another run. signoff/ptat_core.toml ended in SIGNOFF PASS, with DRC, LVS, extraction, the collector_emitter row and the planted layout fault, and signoff/caution_therm.toml caught its three planted circuit faults. signoff/caution_therm.toml ended in SIGNOFF FAIL for one reason: the startup bench's EN case stopped at tt with timestep too small, with a source of 5 ns breakpoints that the bench carried then. Every other row was met. The source was taken out (commit 0447c08), and the startup and supply_current figures marked (a) come from single runs of the bench as committed. Clean-clone run 8 (commit 0447c08) repeated the sign-off on that commit: every row of signoff/caution_therm.toml was met (14 of 14 items in 3125 s), with the startup figures marked (a). Run 8 ended in SIGNOFF PASS for both configurations, with all three planted circuit faults and the layout fault caught, in 3934 s (65.6 minutes) for the whole .ci/run. Corners: tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). The last four rows are the project's own, beside the specification's rows.
 
 | Row | Limit | tt | slow | fast | State |
 | --- | --- | --- | --- | --- | --- |

@@ -15,7 +15,7 @@ Every run is `.ci/run` in a fresh clone with an empty HOME on this machine's eig
 | 5 | 51ec7f4 | 21:16 | 2183 s (36.4 min) | 1991 s | tt 1 GHz, 3.0 V: 19.4 min (slow 1 GHz, 3.0 V: 15.2 min) | 12.7 min |
 | 6 | e76ee9c | 00:08 (26th) | 2667 s (44.5 min) | 2505 s for caution_therm | tt 1 GHz, 3.0 V: 25.4 min (slow 1 GHz, 3.0 V: 19.6 min) | 13.0 min |
 | 7 | a10db00 | 06:18 (26th) | 4307 s (71.8 min) | 3279 s for the rows of caution_therm, 790 s for its faults | 1 GHz decks from 15.5 to 44.2 min | 15.5 min |
-| 8 | 0447c08 | 07:22 (26th) | not recorded (still in its faults at 08:18) | 3125 s for the rows of caution_therm | | |
+| 8 | 0447c08 | 07:22 (26th) | 3934 s (65.6 min) | 3125 s for the rows of caution_therm, 632 s for its faults | | |
 
 Runs 1 to 3 simulate the schematic core, runs 4 to 7 the extracted core (the sign-off then also runs signoff/ptat_core.toml, about 1.5 minutes). Runs 1 and 2 used the sparse solver in the ripple deck, run 3 KLU at every corner, runs 4 to 6 KLU at the slow corner only. During run 1 the crossing run (`make crossings CORES=3,6`) shared two of the cores for its first half hour, and a one-core test of the start-up crossing the next 13 minutes; run 2 had the machine to itself. During run 3 the kit's DRC deck and LVS ran on single layout blocks (about 15 s each, on one or two cores), and three single-corner benches ran beside it for about four minutes (`signoff sim signoff/caution_therm.toml function --corner tt`, `loop_stability --corner slow`, and `signoff run signoff/ptat_core.toml` on two cores). Run 3's figures equal run 2's except the ripple rows, which differ by at most 4e-5 C (KLU against sparse). During run 4 a diagnosis of the ripple row (nine single-thread ripple decks, doc/failures/extracted-ripple-coupling.md) and four single ripple decks shared the machine from its 20th minute; run 5 had the machine to itself, and so did run 6, which added the model bench (three runs of about 4 minutes each under load) and the second planted circuit fault (the function row at three corners; both circuit faults together took 78 s).
 
