@@ -64,6 +64,16 @@ foreach code 16 15
     alterparam enable = $level
     reset
     op
+    * an operating point that fails voids the run; stop at once rather than solve the rest
+    set op_ok = 0
+    if length(v(vptat)) gt 0
+      set op_ok = 1
+    end
+    if $op_ok eq 0
+      echo "shift_c = failed"
+      echo "idd_off_ua = failed"
+      quit
+    end
     let loop_error = abs(v(xdut.xcore.va) - v(xdut.xcore.vb))
     let ideal = snom * (v(celsius) + 273.15)
     let ratio_error = abs(v(vptat) / ideal - 1)
@@ -96,6 +106,15 @@ alterparam low = 0
 alterparam enable = 1
 reset
 op
+set op_ok = 0
+if length(v(vptat)) gt 0
+  set op_ok = 1
+end
+if $op_ok eq 0
+  echo "shift_c = failed"
+  echo "idd_off_ua = failed"
+  quit
+end
 let code0 = v(vptat)
 set code0_v = "$&code0"
 alterparam b4 = 1
@@ -106,6 +125,15 @@ alterparam b0 = 1
 alterparam rpin = 1e12
 reset
 op
+set op_ok = 0
+if length(v(vptat)) gt 0
+  set op_ok = 1
+end
+if $op_ok eq 0
+  echo "shift_c = failed"
+  echo "idd_off_ua = failed"
+  quit
+end
 let float_trim_shift = abs(v(vptat) - $code0_v) / snom
 set float_trim_result = "$&float_trim_shift"
 let float_trim_loop_error = abs(v(xdut.xcore.va) - v(xdut.xcore.vb))

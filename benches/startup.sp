@@ -41,6 +41,11 @@ let vptat_high_v = state_high * snom * kelvin
 * power-up ramp, en follows the supply
 * 20 ns steps through the ramp: at -40 c with ff devices or 3.6 v the npn13G2 near zero current
 * stopped 50 ns steps with timestep too small
+* klu below -20 c, where the sparse solver factors slowly (doc/run_time.md): at slow the bench took
+* 5.2 minutes in place of about 15 with the same figures
+if $temp lt -20
+  option klu
+end
 tran 20n 60u 0 20n
 let ramp_end = time[length(time) - 1]
 if ramp_end lt 59.99u
@@ -81,6 +86,9 @@ reset
 * 1 tohm from every node to ground, under 4 pa a net: without it the drifted junction nets stopped
 * the edge at ss, -40 c, 3.6 v with timestep too small, while a 5 us edge restarted the same state
 option rshunt=1e12
+if $temp lt -20
+  option klu
+end
 tran 20n 2.05m 0 50n
 let enable_end = time[length(time) - 1]
 if enable_end lt 2.0499m

@@ -36,6 +36,10 @@ set step = 20n
 if $temp lt 0
   set step = 10n
 end
+* klu factors the matrix: with nominal devices it took 43, 23 and 21 s at slow, tt and fast where sparse
+* took 218 and 30 s at slow and fast, with equal figures, and sparse stopped the tt run with timestep too
+* small at 2.65 us on an npn13G2 near zero current (extracted core)
+option klu
 tran $step 60u 0 $step
 let ramp_end = time[length(time) - 1]
 meas tran final_v avg v(vptat) from=55u to=60u

@@ -61,3 +61,11 @@ Run 7 added the project rows cascode_margin, pin_levels, enable_low_current and 
 | fault buffer_miller_length (buffer_stability) | 0.5 | 54.7 | 55.0 |
 
 The other benches took under a core-minute each. The sign-off ran the project rows after the ripple decks and the faults after every row, so startup_mismatch, pin_levels and the faults added about 24 minutes to the end of the run. On the patched copy of en_no_restore most operating points fail and go through gmin, source and transient stepping before the run is voided, so that fault alone took 13 minutes on two cores. The whole `.ci/run` took 71.8 minutes, over the 60 minutes allowed with the drawn core, and is listed in signoff/pending as ci_time.
+
+## Changes after run 8
+
+Run 8 took 65.6 minutes, so the benches that fill the end of the run were made cheaper. Each change was timed on single runs of the extracted core in scratch clones, several at once on this machine, and the figures below come from those runs.
+
+- **KLU in the start-up decks.** benches/startup_mismatch.sp factors its matrix with KLU at every corner. With nominal devices a run took 43, 23 and 21 s at slow, tt and fast, where the sparse solver took 218 s at slow and 30 s at fast with equal figures, and stopped the tt run with timestep too small at 2.65 us on an npn13G2 near zero current. The whole row with KLU (`signoff sim signoff/caution_therm.toml startup_mismatch --corner C`, 30 samples) met at every corner with the figures of run 7 (0.0081, 0.4551 and 0.0171 % at tt, slow and fast) in 12, 22 and 11 core-minutes. benches/startup.sp takes KLU below -20 C in both cases, as the ripple deck does: at slow it ran in 5.2 minutes in place of about 15, with a settle figure of 0.24099 % (0.241 % with sparse).
+- **An early stop in the pin-level bench.** benches/pin_levels.sp stops at the first operating point that fails, and prints shift_c and idd_off_ua as failed, because any ngspice error voids the run anyway. On the copy patched by en_no_restore a run at tt, 3.0 V took 2.0 minutes in place of 5.1, since each failed operating point goes through gmin, source and transient stepping before it gives up.
+- **What was tried and not taken.** KLU also cut the function bench's temperature sweep from 66 to 71 s to 19 to 21 s at every corner, with equal figures in nominal runs. With mismatch, though, 2 of 30 samples at slow and 3 of 30 at fast stopped inside the sweep, where KLU's operating point fallback failed, so the function bench keeps the sparse solver. The sweep costs about 24 Newton iterations a point, and a 5 C step took about 100 a point, so a coarser sweep saves little (66 s in place of 71 s at slow). The cascode_margin bench with KLU reached a state with VPTAT off its line at 3.3 and 3.6 V at tt, which its state check caught, so it keeps the sparse solver too.

@@ -143,17 +143,17 @@ In the startup benches a wrong state prints settle_ramp_pct, settle_enable_pct, 
 
 The row startup_mismatch runs benches/startup_mismatch.sp with 30 mismatch samples at tt, slow and fast. The deck is the ramp case alone: the supply ramps from 0 V in 10 us with EN and TRIM4 following it through 1 kohm, and the run ends at 60 us. It starts from the operating point at zero supply with no nodeset, and a failed operating point stops the run instead of falling back to a transient one, so a sample that powers up into another state shows it. The figure is settle_error_pct as in the ramp case, with the same state checks. The EN case stays in the nominal startup row only, because its 2 ms low phase is the long part of that bench.
 
-Results (`signoff sim signoff/caution_therm.toml startup_mismatch --corner C --samples 30`, extracted core, other blocks schematic):
+Results (`signoff sim signoff/caution_therm.toml startup_mismatch --corner C`, 30 samples, extracted core, other blocks schematic, the deck as committed with KLU):
 
-| Corner | Samples in the normal state | settle_error_pct, least to worst | Final VPTAT (V) | VA - VB (mV) | Run time a sample |
+| Corner | Samples in the normal state | settle_error_pct, least to worst | Final VPTAT (V) | VA - VB (mV) | Core-minutes for 30 samples |
 | --- | --- | --- | --- | --- | --- |
-| tt | 30 of 30 | 0.0022 to 0.0080 % (sample 26) | 1.1420 to 1.2398 | -0.514 to 0.519 | 11 s |
-| slow | 30 of 30 | 0.065 to 0.490 % (sample 26) | 0.8848 to 0.9639 | -0.498 to 0.536 | 76 s |
-| fast | 30 of 30 | 0.0060 to 0.0119 % (sample 5) | 1.5219 to 1.6499 | -0.532 to 0.501 | 13 s |
+| tt | 30 of 30 | 0.0036 to 0.0081 % (sample 13) | 1.1424 to 1.2419 | -0.514 to 0.519 | 12 |
+| slow | 30 of 30 | 0.134 to 0.455 % (sample 13) | 0.8852 to 0.9641 | -0.498 to 0.537 | 22 |
+| fast | 30 of 30 | 0.0082 to 0.0171 % (sample 26) | 1.5223 to 1.6520 | -0.532 to 0.500 | 11 |
 
-Below 0 C the deck holds the step to 10 ns, because two samples stopped at slow at 20 ns (doc/failures/startup-mismatch-cold-timestep.md). The tt and fast rows were run before that change, which leaves their 20 ns step as it was. The row costs about 50 core-minutes a sign-off: 5.5 at tt, 38 at slow and 6.5 at fast.
+Below 0 C the deck holds the step to 10 ns, because two samples stopped at slow at 20 ns (doc/failures/startup-mismatch-cold-timestep.md). The deck factors its matrix with KLU at every corner, which gives the figures of the sparse solver and took a fifth of its time at slow (doc/run_time.md).
 
-Every sample settled into the normal state. The lowest final VPTAT (sample 28) is 4.9 % below the nominal at tt and 5.2 % below S_nom x T at slow, against 6.4 % that the trim can take up, and the largest VA - VB is about half the 1 mV limit.
+Every sample settled into the normal state. The lowest final VPTAT is 4.9 % below the nominal at tt and 5.2 % below S_nom x T at slow, against 6.4 % that the trim can take up, and the largest VA - VB is about half the 1 mV limit.
 
 ## Restart after a long EN-low phase
 
