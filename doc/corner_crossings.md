@@ -1,6 +1,6 @@
 # Corner crossings
 
-Every block's shortest bench was run once at the crossings of process, supply, temperature and passive corners that the specification's ranges allow, outside sign-off. All figures are schematic, without mismatch, from `make crossings` (`python3 benches/blocks/crossings.py`). Any row can be run again alone with the command in its last column. This table is from the run of commit fb8eb0c, 2026-12-26, `make crossings JOBS=8`, 13.1 minutes on eight cores. Its circuits and benches are those of clean-clone run 8 (commit 0447c08) but for a source of 5 ns breakpoints in the startup bench, which was taken out after this run; with the bench as committed the startup rows at ff_cold_3v0 and ss_bcs have no figure and those at ff_cold_3v6 and ss_cold_3v6 met the row (doc/failures/crossing-restart-ss-cold.md).
+Every block's shortest bench was run once at the crossings of process, supply, temperature and passive corners that the specification's ranges allow, outside sign-off. All figures are schematic, without mismatch, from `make crossings` (`python3 benches/blocks/crossings.py`). Any row can be run again alone with the command in its last column. This table is from the run of commit fb8eb0c, 2026-12-26, `make crossings JOBS=8`, 13.1 minutes on eight cores. Its circuits and benches are those of clean-clone run 8 (commit 0447c08) but for a source of 5 ns breakpoints in the startup bench, which was taken out after this run; with the bench as committed the startup rows at ff_cold_3v0 and ss_bcs have no figure and those at ff_cold_3v6 and ss_cold_3v6 met the row (doc/failures/crossing-restart-ss-cold.md). After run 8 the startup bench takes KLU below -20 C; those four cold cases were run again alone with it (`crossings.py --case C --bench startup`): ff_cold_3v0 and ss_bcs still stop 70 to 80 ns after the EN edge, and ff_cold_3v6 and ss_cold_3v6 meet the row at 0.0076 and 0.0515 %.
 
 ## Cases
 
