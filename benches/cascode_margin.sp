@@ -32,6 +32,11 @@ xunit_b HOLD xdut.pcas UNITN VDD sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.6
 xdet_a DETN xdut.pgate VDD VDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdet_b HOLD xdut.pcas DETN VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* the sparse solver's pivot floor, below the 1e-13 default: with the default a pivot was rejected
+* and the matrix ordered again at every iteration of the sweeps, which took about three times as long
+* with the same figures (doc/run_time.md)
+.option pivtol=1e-18
+
 * start of each operating point, near the normal state
 .nodeset v(xdut.xcore.va)=0.70 v(xdut.xcore.vb)=0.70 v(xdut.xcore.qb)=0.62 v(xdut.inn)=0.70 v(xdut.inp)=0.70
 .nodeset v(xdut.pgate)={vdd-1.21} v(xdut.ctrl)={vdd-1.21} v(xdut.bota)=1.19 v(xdut.tail)=1.38

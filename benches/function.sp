@@ -1,7 +1,7 @@
 function: trim search at 27 c, then the temperature sweep
 .include ip/caution_therm.sp
 .include benches/params.sp
-.csparam snom={snom}
+.csparam snom={snom} trim_step={trim_step}
 
 .param b4=1 b3=0 b2=0 b1=0 b0=0
 
@@ -131,6 +131,12 @@ alterparam b0 = $&t0
 reset
 option gmin=1e-12
 
+* the sparse solver's pivot floor below the 1e-13 default, for the sweep: with the default a pivot
+* was rejected and the matrix ordered again at every iteration, so the sweep took 2.5 times as long,
+* and two mismatch samples left the search's state one degree into the sweep
+* (doc/failures/function-sweep-state.md)
+option pivtol=1e-18
+
 * sweep from -40 to 125 c in 1 c steps; index 67 is 27 c
 dc temp -40 125 1
 wrdata vptat.txt v(vptat)
@@ -143,7 +149,18 @@ let slope = (v(vptat)[165] - v(vptat)[0]) / 165
 let trim_code = $best
 let vptat_27_v = vptat_27
 let slope_mv_per_k = slope * 1000
+* the sweep must stay in the state that the search found: no step of the sweep may depart from the
+* mean slope by a tenth of it, and at 27 c vptat lies within about half a trim step of the target
+let steps = v(vptat)[1,165] - v(vptat)[0,164]
+let jump = vecmax(abs(steps - slope))
+let target_off = abs(vptat_27 / (snom * 300.15) - 1)
+let state_ok = (jump le 0.1 * slope) and (target_off le 0.75 * trim_step)
 * an operating point that fails prints an ngspice error, and signoff voids such a run
-print error_c trim_code vptat_27_v slope_mv_per_k
+if state_ok
+  print error_c trim_code vptat_27_v slope_mv_per_k
+else
+  echo "error_c = failed"
+  print trim_code vptat_27_v slope_mv_per_k jump target_off
+end
 .endc
 .end

@@ -69,3 +69,5 @@ Run 8 took 65.6 minutes, so the benches that fill the end of the run were made c
 - **KLU in the start-up decks.** benches/startup_mismatch.sp factors its matrix with KLU at every corner. With nominal devices a run took 43, 23 and 21 s at slow, tt and fast, where the sparse solver took 218 s at slow and 30 s at fast with equal figures, and stopped the tt run with timestep too small at 2.65 us on an npn13G2 near zero current. The whole row with KLU (`signoff sim signoff/caution_therm.toml startup_mismatch --corner C`, 30 samples) met at every corner with the figures of run 7 (0.0081, 0.4551 and 0.0171 % at tt, slow and fast) in 12, 22 and 11 core-minutes. benches/startup.sp takes KLU below -20 C in both cases, as the ripple deck does: at slow it ran in 5.2 minutes in place of about 15, with a settle figure of 0.24099 % (0.241 % with sparse).
 - **An early stop in the pin-level bench.** benches/pin_levels.sp stops at the first operating point that fails, and prints shift_c and idd_off_ua as failed, because any ngspice error voids the run anyway. On the copy patched by en_no_restore a run at tt, 3.0 V took 2.0 minutes in place of 5.1, since each failed operating point goes through gmin, source and transient stepping before it gives up.
 - **What was tried and not taken.** KLU also cut the function bench's temperature sweep from 66 to 71 s to 19 to 21 s at every corner, with equal figures in nominal runs. With mismatch, though, 2 of 30 samples at slow and 3 of 30 at fast stopped inside the sweep, where KLU's operating point fallback failed, so the function bench keeps the sparse solver. The sweep costs about 24 Newton iterations a point, and a 5 C step took about 100 a point, so a coarser sweep saves little (66 s in place of 71 s at slow). The cascode_margin bench with KLU reached a state with VPTAT off its line at 3.3 and 3.6 V at tt, which its state check caught, so it keeps the sparse solver too.
+- **The sparse solver's pivot floor.** A clean-clone run of commit 303fac2 with the changes above (run 9) was stopped at 76 minutes, while its start-up mismatch row ran. Block layout jobs shared the machine for its first half hour and solver experiments for its last, so its time is no measure; its slow 1 GHz ripple decks gave 0.23124 and 0.22089 C at 3.0 and 3.5 V, as before. It showed that the function bench's 93 runs took 22 minutes, so the 1 GHz decks started late. The experiments found the cause of the slow temperature sweep. With the sparse solver's default pivot floor (pivtol 1e-13) a pivot was rejected and the matrix ordered again at every iteration: a sweep at tt took 137 s and 4294 iterations under load, and with `.option pivtol=1e-18` 48 s and 4269 iterations, with VPTAT equal within 1e-9 V. Nominal function runs with the option gave error_c within 3e-7 C of the runs without it at all three corners, and the cascode_margin bench at tt gave the same 0.231247 V in 306 s, while the same deck without it, started beside it, had reached only its third sweep after 1000 s. benches/function.sp sets the option for its sweep and benches/cascode_margin.sp for the whole deck. With mismatch one slow sample changed: without the option its sweep had left the normal state (doc/failures/function-sweep-state.md).
+
