@@ -31,20 +31,20 @@ Its main figure is a reading that holds within 0.25 C while 100 mV of supply rip
 
 ## Results
 
-The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and every row below simulates its extracted netlist, with the other blocks as schematics; the sign-off's table calls such a run schematic, because not every cell is drawn. The figures come from the sign-off of `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/caution_therm.toml`, run 7, commit a10db00, started at 06:18 on 2026-12-26, 71.8 minutes in all, over the 60 minutes allowed; doc/run_time.md), unless the row names another run. signoff/ptat_core.toml ended in SIGNOFF PASS, with DRC, LVS, extraction, the collector_emitter row and the planted layout fault, and signoff/caution_therm.toml caught its three planted circuit faults. signoff/caution_therm.toml ended in SIGNOFF FAIL for one reason: the startup bench's EN case stopped at tt with timestep too small, with a source of 5 ns breakpoints that the bench carried then. Every other row was met. The source was taken out (commit 0447c08), and the startup and supply_current figures marked (a) come from single runs of the bench as committed. Clean-clone run 8 (commit 0447c08) repeated the sign-off on that commit: every row of signoff/caution_therm.toml was met (14 of 14 items in 3125 s), with the startup figures marked (a). Run 8 ended in SIGNOFF PASS for both configurations, with all three planted circuit faults and the layout fault caught, in 3934 s (65.6 minutes) for the whole .ci/run. Corners: tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). The last four rows are the project's own, beside the specification's rows.
+The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and every row below simulates its extracted netlist, with the other blocks as schematics; the sign-off's table calls such a run schematic, because not every cell is drawn. The figures come from the sign-off of `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/caution_therm.toml`, run 10, commit eed66da, started at 12:08 on 2026-12-26; doc/run_time.md), unless the row names another run. Every row of signoff/caution_therm.toml was met (14 of 14 items in 5255 s), its three planted circuit faults were caught, and signoff/ptat_core.toml ran its DRC, LVS, extraction, collector_emitter row and planted layout fault. The whole .ci/run took more than the 60 minutes allowed (ci_time in signoff/pending): on this day's machine each 1 GHz ripple deck ran 54 to 73 minutes, against about 28 in run 7. The slow error figure is 1.02 C where runs 7 and 8 gave 1.21 C, because the function bench's sweep of one slow sample had left the normal state in those runs (doc/failures/function-sweep-state.md). Corners: tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). The last four rows are the project's own, beside the specification's rows.
 
 | Row | Limit | tt | slow | fast | State |
 | --- | --- | --- | --- | --- | --- |
 | function_typical, error after the 27 C trim (C) | at most 2.0 at tt | 0.0957 | | | met, extracted core |
 | function, the same at every corner, nominal devices (C) | at most 2.0 | 0.0957 | 0.111 | 0.591 | met, extracted core |
-| error, worst of 30 mismatch samples a corner (C) | at most 2.0 | 1.25 | 1.21 | 1.34 | met, extracted core |
+| error, worst of 30 mismatch samples a corner (C) | at most 2.0 | 1.25 | 1.02 | 1.34 | met, extracted core |
 | ripple, worst over 1 MHz to 1 GHz and 3.0 and 3.5 V (C) | at most 0.25 | 0.193 | 0.231 | 0.159 | met, extracted core |
 | ripple_unfiltered, the same without the filters (C) | stretch, no limit | 5.13 | 7.11 | 3.27 | printed, schematic |
 | supply_sensitivity, per 100 mV over 3.0 to 3.6 V (C) | at most 0.1 | 0.000475 | 0.000515 | 0.00128 | met, extracted core |
-| startup, worst error from 20 us after a 10 us ramp and from 10 us after EN rises, state checked (%) | at most 1 | 0.0221 (a) | 0.241 (a) | 0.0108 (a) | met, extracted core |
+| startup, worst error from 20 us after a 10 us ramp and from 10 us after EN rises, state checked (%) | at most 1 | 0.0221 | 0.241 | 0.0108 | met, extracted core |
 | loop_phase_margin, state checked (deg) | at least 50 | 62.79 | 63.12 | 63.23 | met, extracted core |
 | buffer_phase_margin (deg) | at least 50 | 78.89 | 79.14 | 77.15 | met, extracted core |
-| supply_current, ADC bias excluded (uA) | at most 100 at tt | 68.12 (a) | | | met, extracted core |
+| supply_current, ADC bias excluded (uA) | at most 100 at tt | 68.12 | | | met, extracted core |
 | noise, 1 Hz to 10 kHz, .noise estimate (C rms) | stretch, 0.05 | 0.0285 | 0.0246 | 0.0346 | printed, extracted core |
 | collector_emitter, largest npn13G2 VCE from -40 to 125 C (V) | at most 1.0 | 0.779 | 0.783 | 0.777 | met, extracted core (signoff/ptat_core.toml) |
 | model_agreement, model against transistors on VPTAT at the transistors' code (C) | at most 0.3 | 0.0143 | 0.0193 | 0.0124 | met, model against extracted core |
@@ -53,8 +53,6 @@ The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and 
 | pin_levels, VPTAT shift with EN and TRIM at 0.7 and 0.3 VDD, 3.0 and 3.6 V (C) | at most 0.25, project row | 0.00108 | 0.000098 | 0.00117 | met, extracted core |
 | enable_low_current, supply current with EN at 0.3 VDD, 3.0 and 3.6 V (uA) | at most 3, project row | 1.56 | 1.03 | 2.19 | met, extracted core |
 | startup_mismatch, power-up from zero, worst of 30 samples, state checked (%) | at most 1, project row | 0.00814 | 0.455 | 0.0171 | met, extracted core |
-
-(a) Run 7 stopped the startup bench's EN case at tt with timestep too small, with a breakpoint source in the bench that was then taken out (doc/failures/crossing-restart-ss-cold.md). These figures come from single runs of the bench as committed, `signoff sim signoff/caution_therm.toml startup --corner C --samples 0` (extracted core), and are the rows that clean-clone run 8 (commit 0447c08) checks again.
 
 The drawn core against the schematic's estimates (extracted netlist of commit 51ec7f4, capacitance only):
 

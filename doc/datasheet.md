@@ -2,7 +2,7 @@
 
 caution_therm is a PTAT temperature sensor for the laser-driver and SerDes die of an optical transceiver, built in IHP SG13G2. It gives a voltage VPTAT of about 4.0 mV/K (1.20 V at 27 C) to a neighbouring ADC and sources a PTAT bias current IBIAS into the same ADC. The core is a delta-VBE loop of npn13G2 in a 1:8 common-centroid array (4 and 32 devices, with Q1's branch at three units of current, a density ratio of 24) with a cascoded sg13_hv PMOS mirror, closed by a folded-cascode amplifier. VPTAT is taken from a 32-tap trim string in the output branch and driven onto the ADC's sampling capacitor by a two-stage Miller buffer.
 
-A 100 mV peak supply ripple at 1, 10 and 100 MHz and 1 GHz shifts the reading by at most 0.25 C (0.231 C worst in run 7, extracted core). A plain delta-VBE loop rectifies such ripple, because the square-law devices and the junctions turn gate-source and base-emitter ripple into a DC shift of current. caution_therm removes that shift with RC gate-source low-pass filters on the mirror gates (RF, CF), on the loop amplifier inputs (RFI, CFI) and on the trim switches' select rail (VSEL), with a capacitor on the amplifier's input tail (CTAIL) and with capacitors across the two core junctions (CQ). All of them are placed in the drawn core, ptat_core.
+A 100 mV peak supply ripple at 1, 10 and 100 MHz and 1 GHz shifts the reading by at most 0.25 C (0.231 C worst in run 10, extracted core). A plain delta-VBE loop rectifies such ripple, because the square-law devices and the junctions turn gate-source and base-emitter ripple into a DC shift of current. caution_therm removes that shift with RC gate-source low-pass filters on the mirror gates (RF, CF), on the loop amplifier inputs (RFI, CFI) and on the trim switches' select rail (VSEL), with a capacitor on the amplifier's input tail (CTAIL) and with capacitors across the two core junctions (CQ). All of them are placed in the drawn core, ptat_core.
 
 ## Block diagram
 
@@ -59,11 +59,11 @@ The switching point and currents come from `python3 benches/blocks/run.py benche
 
 ## Electrical characteristics
 
-The corners are tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). Minimum and maximum are taken over the three corners and, where the Samples column says so, over 30 fixed-seed mismatch samples at each corner. Typical is tt without mismatch, and for the ripple rows the worst point at tt. Every figure is from run 7 (`.ci/run` on a clean clone, `signoff run signoff/caution_therm.toml`, commit a10db00, 2026-12-26) unless the row says otherwise. Rows marked (a) come from single runs of the startup bench as committed (`signoff sim signoff/caution_therm.toml startup --corner C --samples 0`), because run 7's bench carried a breakpoint source that stopped its EN case at tt and was taken out (README, Results). "Extracted core" means that ptat_core is simulated from its extracted netlist (capacitance only) and loop_ota, startup, trim_mux and out_buffer from their schematics; the sign-off table calls these runs schematic because not every cell is drawn.
+The corners are tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). Minimum and maximum are taken over the three corners and, where the Samples column says so, over 30 fixed-seed mismatch samples at each corner. Typical is tt without mismatch, and for the ripple rows the worst point at tt. Every figure is from run 10 (`.ci/run` on a clean clone, `signoff run signoff/caution_therm.toml`, commit eed66da, 2026-12-26) unless the row says otherwise. "Extracted core" means that ptat_core is simulated from its extracted netlist (capacitance only) and loop_ota, startup, trim_mux and out_buffer from their schematics; the sign-off table calls these runs schematic because not every cell is drawn.
 
 | Parameter | Min | Typ | Max | Unit | Samples | Netlist |
 | --- | --- | --- | --- | --- | --- | --- |
-| VPTAT at 27 C, trimmed code | 1.1943 | 1.2011 | 1.2043 | V | yes | extracted core |
+| VPTAT at 27 C, trimmed code | 1.1988 | 1.2011 | 1.2043 | V | yes | extracted core |
 | VPTAT slope, -40 to 125 C end points | 3.959 | 4.003 | 4.054 | mV/K | yes | extracted core |
 | Trim code found at 27 C | 8 | 16 | 28 | | yes | extracted core |
 | Error from the nominal line after the 27 C trim, -40 to 125 C (limit 2.0) | 0.060 | 0.096 | 1.34 | C | yes | extracted core |
@@ -71,9 +71,9 @@ The corners are tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors 
 | Supply EMIRR, 100 mV peak, 1 MHz to 1 GHz | 40.7 | 42.2 | 105.5 | dB | no | extracted core |
 | Same shift without the filters (caution_therm_plain, for comparison) | 0.0077 | 5.13 | 7.11 | C | no | schematic |
 | DC supply sensitivity, 3.0 to 3.6 V, per 100 mV (limit 0.1) | 0.00048 | 0.00048 | 0.0013 | C | no | extracted core |
-| VPTAT error from 20 us after a 10 us supply ramp, and from 10 us after EN rises (limit 1) | 0.011 | 0.022 | 0.24 | % | no | extracted core (a) |
+| VPTAT error from 20 us after a 10 us supply ramp, and from 10 us after EN rises (limit 1) | 0.011 | 0.022 | 0.24 | % | no | extracted core |
 | Power-up from zero, worst of 30 samples a corner (project row, limit 1) | 0.0036 | | 0.455 | % | yes | extracted core |
-| Supply current, IBIAS excluded (limit 100 at tt) | 48.2 | 68.1 | 99.7 | uA | no | extracted core (a) |
+| Supply current, IBIAS excluded (limit 100 at tt) | 48.2 | 68.1 | 99.7 | uA | no | extracted core |
 | Supply current with EN at 0.3 VDD, 3.0 and 3.6 V (project row, limit 3) | 0.28 | 1.56 | 2.19 | uA | no | extracted core |
 | VPTAT shift with EN and TRIM at 0.7 and 0.3 VDD against the rails (project row, limit 0.25) | 0.000097 | 0.0011 | 0.0012 | C | no | extracted core |
 | Smallest mirror cascode margin above saturation, 3.0 to 3.6 V, -40 to 125 C, codes 0 and 31 (project row, limit 0.1) | 0.185 | 0.231 | 0.269 | V | no | extracted core |
@@ -87,7 +87,7 @@ The corners are tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors 
 | Model over transistors, rectified shift of the plain sensor at 3.0 V and 100 MHz (model.rect_ratio, stretch 0.5 to 2) | 0.810 | 1.58 | 1.58 | | no | model against schematic |
 | Error after the 27 C trim over 1000 mismatch draws a corner (`make model-yield`, on run 6's fits) | | 0.439 mean | 1.95 worst | C | draws | model |
 
-The model rows come from run 7's model bench, and the yield row from `make model-yield` on run 6's fits (doc/model.md).
+The model rows come from run 10's model bench, and the yield row from `make model-yield` on run 6's fits (doc/model.md).
 
 Supply current and IBIAS are read at the end of the start-up bench's ramp case, so their minimum is at slow (-40 C, 3.0 V) and their maximum at fast (125 C, 3.6 V). The largest temperature error is a fast-corner sample, and the nominal fast corner reads 0.59 C. The supply current at fast includes the 2.5 to 4.7 uA that TRIM4's pull-down draws from the supply, to which the bench ties the pin. The smallest EMIRR is at slow, 1 GHz and 3.0 V, and EMIRR is 20 log10(100 mV / |shift x S_nom|).
 

@@ -16,6 +16,8 @@ Every run is `.ci/run` in a fresh clone with an empty HOME on this machine's eig
 | 6 | e76ee9c | 00:08 (26th) | 2667 s (44.5 min) | 2505 s for caution_therm | tt 1 GHz, 3.0 V: 25.4 min (slow 1 GHz, 3.0 V: 19.6 min) | 13.0 min |
 | 7 | a10db00 | 06:18 (26th) | 4307 s (71.8 min) | 3279 s for the rows of caution_therm, 790 s for its faults | 1 GHz decks from 15.5 to 44.2 min | 15.5 min |
 | 8 | 0447c08 | 07:22 (26th) | 3934 s (65.6 min) | 3125 s for the rows of caution_therm, 632 s for its faults | | |
+| 9 | 303fac2 | 10:29 (26th) | stopped at 76 min | | | |
+| 10 | eed66da | 12:08 (26th) | over 100 min | 5255 s for the rows of caution_therm | 1 GHz decks, 54 to 73 min each | 11.3 min |
 
 Runs 1 to 3 simulate the schematic core, runs 4 to 7 the extracted core (the sign-off then also runs signoff/ptat_core.toml, about 1.5 minutes). Runs 1 and 2 used the sparse solver in the ripple deck, run 3 KLU at every corner, runs 4 to 6 KLU at the slow corner only. During run 1 the crossing run (`make crossings CORES=3,6`) shared two of the cores for its first half hour, and a one-core test of the start-up crossing the next 13 minutes; run 2 had the machine to itself. During run 3 the kit's DRC deck and LVS ran on single layout blocks (about 15 s each, on one or two cores), and three single-corner benches ran beside it for about four minutes (`signoff sim signoff/caution_therm.toml function --corner tt`, `loop_stability --corner slow`, and `signoff run signoff/ptat_core.toml` on two cores). Run 3's figures equal run 2's except the ripple rows, which differ by at most 4e-5 C (KLU against sparse). During run 4 a diagnosis of the ripple row (nine single-thread ripple decks, doc/failures/extracted-ripple-coupling.md) and four single ripple decks shared the machine from its 20th minute; run 5 had the machine to itself, and so did run 6, which added the model bench (three runs of about 4 minutes each under load) and the second planted circuit fault (the function row at three corners; both circuit faults together took 78 s).
 
@@ -70,4 +72,8 @@ Run 8 took 65.6 minutes, so the benches that fill the end of the run were made c
 - **An early stop in the pin-level bench.** benches/pin_levels.sp stops at the first operating point that fails, and prints shift_c and idd_off_ua as failed, because any ngspice error voids the run anyway. On the copy patched by en_no_restore a run at tt, 3.0 V took 2.0 minutes in place of 5.1, since each failed operating point goes through gmin, source and transient stepping before it gives up.
 - **What was tried and not taken.** KLU also cut the function bench's temperature sweep from 66 to 71 s to 19 to 21 s at every corner, with equal figures in nominal runs. With mismatch, though, 2 of 30 samples at slow and 3 of 30 at fast stopped inside the sweep, where KLU's operating point fallback failed, so the function bench keeps the sparse solver. The sweep costs about 24 Newton iterations a point, and a 5 C step took about 100 a point, so a coarser sweep saves little (66 s in place of 71 s at slow). The cascode_margin bench with KLU reached a state with VPTAT off its line at 3.3 and 3.6 V at tt, which its state check caught, so it keeps the sparse solver too.
 - **The sparse solver's pivot floor.** A clean-clone run of commit 303fac2 with the changes above (run 9) was stopped at 76 minutes, while its start-up mismatch row ran. Block layout jobs shared the machine for its first half hour and solver experiments for its last, so its time is no measure; its slow 1 GHz ripple decks gave 0.23124 and 0.22089 C at 3.0 and 3.5 V, as before. It showed that the function bench's 93 runs took 22 minutes, so the 1 GHz decks started late. The experiments found the cause of the slow temperature sweep. With the sparse solver's default pivot floor (pivtol 1e-13) a pivot was rejected and the matrix ordered again at every iteration: a sweep at tt took 137 s and 4294 iterations under load, and with `.option pivtol=1e-18` 48 s and 4269 iterations, with VPTAT equal within 1e-9 V. Nominal function runs with the option gave error_c within 3e-7 C of the runs without it at all three corners, and the cascode_margin bench at tt gave the same 0.231247 V in 306 s, while the same deck without it, started beside it, had reached only its third sweep after 1000 s. benches/function.sp sets the option for its sweep and benches/cascode_margin.sp for the whole deck. With mismatch one slow sample changed: without the option its sweep had left the normal state (doc/failures/function-sweep-state.md).
+
+## Run 10
+
+Run 10 (commit eed66da) had the changes above and the machine to itself but for single-thread jobs at the lowest group priority. Its sign-off began 3.6 minutes into the run. The function bench's 93 runs took 11.4 minutes (12:12 to 12:24), against 15.5 to 17.6 in runs 7 and 8, and every row of signoff/caution_therm.toml was met, 14 of 14 items in 5255 s. The 1 GHz ripple decks set the time: they started 11.3 to 20.5 minutes into the sign-off and ran 54 minutes (slow, KLU) and 69 to 73 minutes (tt and fast, sparse), where run 7's took about 28. The function bench, whose runs are mostly operating points and sweeps, ran at run 7's speed per iteration, so the day's machine was slower for the long transient decks alone; why is not known. The planted fault en_no_restore then ran its pin_levels decks at slow for more than 9 minutes each, where the early stop had brought a tt run to 2 minutes, because at -40 C the failing operating point itself takes that long. The whole run took over 100 minutes. ci_time stays in signoff/pending.
 
