@@ -25,7 +25,7 @@ ip/ptat_core_plain.sp: ip/ptat_core.sp scripts/plain_core.py
 PYTHON_EXE ?= python3
 LAYOUT_BLOCKS := layout/layers.py layout/npn_array.py layout/mirrors.py layout/resistors.py layout/capacitors.py
 
-layout: build/gds/ptat_core.gds
+layout: build/gds/ptat_core.gds build/gds/loop_ota.gds build/gds/trim_mux.gds build/gds/out_buffer.gds build/gds/startup.gds
 
 # gdstk comes from pypi, into the python that has klayout
 GDSTK := build/layout/gdstk.ok
@@ -40,9 +40,25 @@ build/layout/devices.gds: layout/devices.py | $(GDSTK)
 build/gds/ptat_core.gds: layout/ptat_core.py $(LAYOUT_BLOCKS) build/layout/devices.gds | $(GDSTK)
 	$(PYTHON_EXE) layout/ptat_core.py --devices build/layout/devices.gds --out $@
 
-# the committed picture of the drawn core, outside ci
-layout-png: build/gds/ptat_core.gds
+build/gds/loop_ota.gds: layout/loop_ota.py layout/layers.py build/layout/devices.gds | $(GDSTK)
+	$(PYTHON_EXE) layout/loop_ota.py --devices build/layout/devices.gds --out $@
+
+build/gds/trim_mux.gds: layout/trim_mux.py layout/layers.py build/layout/devices.gds | $(GDSTK)
+	$(PYTHON_EXE) layout/trim_mux.py --devices build/layout/devices.gds --out $@
+
+build/gds/out_buffer.gds: layout/out_buffer.py layout/layers.py build/layout/devices.gds | $(GDSTK)
+	$(PYTHON_EXE) layout/out_buffer.py --devices build/layout/devices.gds --out $@
+
+build/gds/startup.gds: layout/startup.py layout/layers.py build/layout/devices.gds | $(GDSTK)
+	$(PYTHON_EXE) layout/startup.py --devices build/layout/devices.gds --out $@
+
+# the committed pictures of the drawn blocks, outside ci
+layout-png: build/gds/ptat_core.gds build/gds/loop_ota.gds build/gds/trim_mux.gds build/gds/out_buffer.gds build/gds/startup.gds
 	$(PYTHON_EXE) layout/ptat_core.py --devices build/layout/devices.gds --out build/gds/ptat_core.gds --png layout/ptat_core.png
+	$(PYTHON_EXE) layout/loop_ota.py --devices build/layout/devices.gds --out build/gds/loop_ota.gds --png layout/loop_ota.png
+	$(PYTHON_EXE) layout/trim_mux.py --devices build/layout/devices.gds --out build/gds/trim_mux.gds --png layout/trim_mux.png
+	$(PYTHON_EXE) layout/out_buffer.py --devices build/layout/devices.gds --out build/gds/out_buffer.gds --png layout/out_buffer.png
+	$(PYTHON_EXE) layout/startup.py --devices build/layout/devices.gds --out build/gds/startup.gds --png layout/startup.png
 
 # gm/id tables and sizing
 gmid: build/gmid/done

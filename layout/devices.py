@@ -1,9 +1,10 @@
-"""Kit device cells of the drawn core: the kit's KLayout PCells and its npn13G2.
+"""Kit device cells of the drawn blocks: the kit's KLayout PCells and its npn13G2.
 
 Run with the Python that has the klayout module ($PYTHON_EXE). Writes build/layout/devices.gds, one
-cell a device size, which layout/ptat_core.py reads with gdstk. The cells are the kit's own: the
-PCell code under $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python draws them, and npn13G2 comes from
-the kit's sg13g2_pr.gds, because generated npn GDS is refused by the DRC deck (tool notes).
+cell a device size, which layout/ptat_core.py and layout/trim_mux.py read with gdstk. The cells are
+the kit's own: the PCell code under $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python draws them, and
+npn13G2 comes from the kit's sg13g2_pr.gds, because generated npn GDS is refused by the DRC deck
+(tool notes).
 """
 import os
 import sys
@@ -16,7 +17,7 @@ sys.path[:0] = [str(PCELLS), str(PCELLS / "pycell4klayout-api/source/python")]
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
-# cell name: (pcell, parameters); sizes are the netlist's (ip/ptat_core.sp)
+# cell name: (pcell, parameters); sizes are the netlists' (ip/ptat_core.sp, ip/trim_mux.sp)
 DEVICES = {
     "pmos_w10_l8": ("pmosHV", {"w": "10u", "l": "8u", "ng": 1}),     # mirror unit
     "pmos_w10_l1": ("pmosHV", {"w": "10u", "l": "1u", "ng": 1}),     # cascode unit
@@ -40,6 +41,53 @@ DEVICES = {
     "via13": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal3", "vn_columns": 2, "vn_rows": 2}),
     "via14": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal4", "vn_columns": 2, "vn_rows": 2}),
     "via4t": ("via_stack", {"b_layer": "Metal4", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}),
+    # loop_ota (ip/loop_ota.sp)
+    "pmos_w180_l10_ng18": ("pmosHV", {"w": "180u", "l": "10u", "ng": 18}),  # input pair row
+    "pmos_w27_l10_ng3": ("pmosHV", {"w": "27u", "l": "10u", "ng": 3}),       # tail, lower
+    "pmos_w27_l10_ng2": ("pmosHV", {"w": "27u", "l": "10u", "ng": 2}),       # tail, upper
+    "pmos_w2_l4": ("pmosHV", {"w": "2u", "l": "4u", "ng": 1}),               # load mirror
+    "pmos_w5_l10": ("pmosHV", {"w": "5u", "l": "10u", "ng": 1}),             # pbias diode
+    "pmos_w6p6_l10": ("pmosHV", {"w": "6.6u", "l": "10u", "ng": 1}),         # ncas source
+    "pmos_w2p4_l1": ("pmosHV", {"w": "2.4u", "l": "1u", "ng": 1}),           # pcas diode, bottom
+    "pmos_w2_l22": ("pmosHV", {"w": "2u", "l": "22u", "ng": 1}),             # pcas diode, top
+    "nmos_w12_l10_ng2": ("nmosHV", {"w": "12u", "l": "10u", "ng": 2}),       # folding sink
+    "nmos_w22_l10_ng2": ("nmosHV", {"w": "22u", "l": "10u", "ng": 2}),       # bota diode
+    "nmos_w20_l1": ("nmosHV", {"w": "20u", "l": "1u", "ng": 1}),             # nmos cascode
+    "nmos_w1p5_l10": ("nmosHV", {"w": "1.5u", "l": "10u", "ng": 1}),         # pbias, ncas and pcas sinks
+    "nmos_w1_l0p5": ("nmosHV", {"w": "1u", "l": "0.5u", "ng": 1}),           # power-down
+    # trim_mux (ip/trim_mux.sp)
+    "rppd_w2_l3p91": ("rppd", {"w": "2u", "l": "3.91u", "b": 0}),       # string segment
+    "rhigh_w0p5_l100": ("rhigh", {"w": "0.5u", "l": "100u", "b": 0}),   # quarter of a trim pull-down
+    "nmos_w0p3_l12": ("nmosHV", {"w": "0.3u", "l": "12u", "ng": 1}),    # input inverter
+    "nmos_w0p5_l1": ("nmosHV", {"w": "0.5u", "l": "1u", "ng": 1}),      # restoring inverter
+    "pmos_w0p3_l6": ("pmosHV", {"w": "0.3u", "l": "6u", "ng": 1}),      # input inverter
+    "pmos_w1_l1": ("pmosHV", {"w": "1u", "l": "1u", "ng": 1}),          # restoring inverter
+    "pmos_w2_l0p5": ("pmosHV", {"w": "2u", "l": "0.5u", "ng": 1}),      # driver
+    "ntap_w1_l9": ("ntap1", {"w": "1u", "l": "9u"}),                    # well tie row, one nbulay
+    # out_buffer (ip/out_buffer.sp)
+    "pmos_w10_l4": ("pmosHV", {"w": "10u", "l": "4u", "ng": 1}),        # xpbias, xtail and xload unit
+    "pmos_w4p5_l1": ("pmosHV", {"w": "4.5u", "l": "1u", "ng": 1}),      # input pair finger
+    "nmos_w10_l10": ("nmosHV", {"w": "10u", "l": "10u", "ng": 1}),      # mirror finger
+    "nmos_w5_l4": ("nmosHV", {"w": "5u", "l": "4u", "ng": 1}),          # xref1 and xpull unit
+    "nmos_w54_l2_ng6": ("nmosHV", {"w": "54u", "l": "2u", "ng": 6}),    # xstage2
+    "pmos_w20_l0p5_ng2": ("pmosHV", {"w": "20u", "l": "0.5u", "ng": 2}),  # xswitch
+    "nmos_w2_l0p5": ("nmosHV", {"w": "2u", "l": "0.5u", "ng": 1}),      # xoff_bias, xoff_out
+    "rppd_w1_l32p5": ("rppd", {"w": "1u", "l": "32.5u", "b": 0}),       # xzero, a quarter
+    "cmim_35": ("cmim", {"w": "35u", "l": "35u"}),                      # xmiller
+    # startup (ip/startup.sp)
+    "pmos_w1_l0p5": ("pmosHV", {"w": "1u", "l": "0.5u", "ng": 1}),      # xmenp, xmpoff
+    "pmos_w0p5_l0p5": ("pmosHV", {"w": "0.5u", "l": "0.5u", "ng": 1}),  # xmref
+    "pmos_w0p3_l10": ("pmosHV", {"w": "0.3u", "l": "10u", "ng": 1}),    # reference diodes and copy
+    "pmos_w2p4_l10": ("pmosHV", {"w": "2.4u", "l": "10u", "ng": 1}),    # xmlr
+    "pmos_w1_l8": ("pmosHV", {"w": "1u", "l": "8u", "ng": 1}),          # xmsa
+    "pmos_w2_l1": ("pmosHV", {"w": "2u", "l": "1u", "ng": 1}),          # xmld
+    "pmos_w20_l1_ng4": ("pmosHV", {"w": "20u", "l": "1u", "ng": 4}),    # xmlp
+    "nmos_w0p5_l0p5": ("nmosHV", {"w": "0.5u", "l": "0.5u", "ng": 1}),  # xmenn, xmxoff
+    "nmos_w1_l4": ("nmosHV", {"w": "1u", "l": "4u", "ng": 1}),          # detector mirror unit
+    "nmos_w2_l1": ("nmosHV", {"w": "2u", "l": "1u", "ng": 1}),          # xmlc
+    "nmos_w1_l1": ("nmosHV", {"w": "1u", "l": "1u", "ng": 1}),          # injectors
+    "rhigh_w0p5_l25": ("rhigh", {"w": "0.5u", "l": "25u", "b": 0}),     # xrpd, a sixteenth
+    "cmim_5": ("cmim", {"w": "5u", "l": "5u"}),                         # xceni
 }
 
 

@@ -55,3 +55,73 @@ def write_block(draw, name):
     print(path, cell.bounding_box())
     for net, box in sorted(pins.items(), key=lambda item: item[1][0]):
         print(f"  {net:6s}", ", ".join(f"{value:.2f}" for value in box))
+
+
+THICK_OXIDE = (44, 0)
+
+# metal2 track height, metal1 rail height, source/drain strip width
+TRACK = 0.62
+RAIL = 1.1
+STRIP = 0.16
+
+
+def strip_x(index, length):
+    """Centre of source/drain strip `index` of a kit MOS cell, counted from the left."""
+    return 0.15 + index * (length + 0.38)
+
+
+def finger_x(index, length):
+    """Centre of gate finger `index` of a kit MOS cell."""
+    return 0.34 + length / 2 + index * (length + 0.38)
+
+
+def vline(cell, layer, x, y0, y1, width):
+    rect(cell, layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def hline(cell, layer, y, x0, x1, height):
+    rect(cell, layer, x0, y - height / 2, x1, y + height / 2)
+
+
+def contact(cell, x, y):
+    """Cont with its Metal1 cover, on poly or active."""
+    rect(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    rect(cell, METAL1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+def gate_tab(cell, x, edge, way, width=1.0):
+    """Poly tab off a gate end at `edge`, way +1 up or -1 down, with a contact; returns its y."""
+    rect(cell, GATPOLY, x - width / 2, edge, x + width / 2, edge + way * 1.0)
+    y = edge + way * 0.6
+    contact(cell, x, y)
+    return y
+
+
+def label(cell, layer, name, x, y):
+    cell.add(gdstk.Label(name, (x, y), layer=layer[0], texttype=TEXT))
+
+
+def strip(cell, x, y0, y1):
+    vline(cell, METAL1, x, y0, y1, STRIP)
+
+
+def track_line(cell, y, xs, layer=METAL2):
+    hline(cell, layer, y, min(xs) - 0.35, max(xs) + 0.35, TRACK)
+
+
+def tap_row(cell, tap, x0, x1, y):
+    """1 um taps every 3 um on a Metal1 rail centred at y."""
+    count = int((x1 - x0 - 1.0) // 3.0) + 1
+    for index in range(count):
+        place(cell, tap, x0 + 3.0 * index, y - 0.5)
+    hline(cell, METAL1, y, x0, x1, RAIL)
+
+
+def via_stack(cell, cells, x, y, low, high):
+    """Kit via stacks from metal `low` up to metal `high` (6 is TopMetal1) at one spot."""
+    names = {1: "via12", 2: "via23", 3: "via34", 4: "via45"}
+    for level in range(low, high):
+        if level == 4 and high == 6:
+            place(cell, cells["via4t"], x, y)
+            break
+        place(cell, cells[names[level]], x, y)

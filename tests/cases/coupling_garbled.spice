@@ -1,0 +1,4 @@
+* block, extracted by Magic
+.subckt block VDD VSS INP
+Cw0 VDD INP
+.ends
