@@ -6,7 +6,7 @@ ptat_core is drawn by a short gdstk script, layout/ptat_core.py, from the kit's 
 
 The core measures 373.5 um by 146.0 um (54532 um2, the area figure of `signoff run signoff/ptat_core.toml`). The mirror array sits above the channel; the npn array, the resistor block and the capacitor row sit below it, each with its ports on the edge that faces the channel.
 
-The other four blocks are drawn too, each by its own script from the same device cells: layout/loop_ota.py (271.6 um by 144.9 um), layout/trim_mux.py (279.5 um by 73.5 um), layout/out_buffer.py (134.1 um by 72.7 um) and layout/startup.py (128.4 um by 34.2 um), with their pictures beside them. `make layout` draws all five. The four match netlists that differ from ip/ in three ways: the schematic wire loads are left out, and XMT1 of loop_ota, the out_buffer pair and the start-up detector mirror are drawn with other finger counts at the same width and length. Until those netlists, the blocks' own sign-off configurations and their layout keys in signoff/caution_therm.toml are in the project, the sign-off checks none of the four, and every row still simulates them from ip/ (drawn_blocks in signoff/pending). scripts/coupling.py sums the wiring capacitance from VDD, PCAS and CTRL onto VA, VB, INP, INN and TAIL in extracted netlists. On the drawn core it gives 8.85 fF, and on the four new blocks 0.48 fF, all of it TAIL to VDD at XMT1 in loop_ota (extractions of the four with their own netlists, outside the sign-off).
+The other four blocks are drawn too, each by its own script from the same device cells: layout/loop_ota.py (271.6 um by 144.9 um), layout/trim_mux.py (279.5 um by 73.5 um), layout/out_buffer.py (134.1 um by 72.7 um) and layout/startup.py (128.4 um by 34.2 um), with their pictures beside them. `make layout` draws all five. The four match netlists that differ from ip/ in three ways: the schematic wire loads are left out, and XMT1 of loop_ota, the out_buffer pair and the start-up detector mirror are drawn with other finger counts at the same width and length. Until those netlists, the blocks' own sign-off configurations and their layout keys in signoff/caution_therm.toml are in the project, the sign-off checks none of the four, and every row still simulates them from ip/ (drawn_blocks in signoff/pending). scripts/coupling.py sums the wiring capacitance from VDD, PCAS and CTRL onto VA, VB, INP, INN and TAIL in extracted netlists. On the drawn core it gives 8.85 fF. Of the four new blocks only loop_ota holds those nets, with 0.48 fF, all of it TAIL to VDD at XMT1; out_buffer's own tail, another node of the same name, has 3.08 fF to VDD (`signoff extract` of each block with its own netlist, outside the sign-off).
 
 ## Floorplan and routing
 
