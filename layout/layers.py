@@ -1,4 +1,5 @@
 """Layers of the drawn core (sg13g2.map) and the few drawing calls that every block uses."""
+import os
 from pathlib import Path
 
 import gdstk
@@ -125,3 +126,31 @@ def via_stack(cell, cells, x, y, low, high):
             place(cell, cells["via4t"], x, y)
             break
         place(cell, cells[names[level]], x, y)
+
+
+LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+
+def plot(gds, path, width, height):
+    """A picture of a drawn block with the kit's layer colours."""
+    import klayout.lay
+
+    view = klayout.lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(str(LAYER_PROPERTIES))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(path), width, height)
+
+
+def save(top, out, png=None, size=(900, 450)):
+    """Write a drawn block with its subcells, print its size and, if asked, draw its picture."""
+    library = gdstk.Library()
+    library.add(top, *top.dependencies(True))
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{top.name}: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    if png:
+        plot(out, png, *size)
+

@@ -1,6 +1,5 @@
 """Drawn loop_ota: the input pair with its tail, the folding sinks and the bias rows, build/gds/loop_ota.gds."""
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -9,11 +8,9 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from layers import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, TEXT, pin,  # noqa: E402
                     place, rect)
+from layers import save  # noqa: E402
 
 THICK_OXIDE = (44, 0)
-LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                        "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-
 # a row hangs below its channel edge at y = 0 and wires forward into the channel above it; a strip
 # or gate marked "|" goes back to the row's tap line, "~NET" to a bar behind its device
 GAP = 0.5
@@ -465,16 +462,6 @@ def build(library):
     return top, pins
 
 
-def plot(gds, path):
-    import klayout.lay
-
-    view = klayout.lay.LayoutView()
-    view.load_layout(str(gds))
-    view.load_layer_props(str(LAYER_PROPERTIES))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 900, 480)
-
 
 def main():
     parser = argparse.ArgumentParser()
@@ -493,13 +480,7 @@ def main():
         polygon.translate(-x0, -y0)
     for item in top.references + top.labels:
         item.origin = (item.origin[0] - x0, item.origin[1] - y0)
-    library = gdstk.Library()
-    library.add(top, *top.dependencies(True))
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
-    print(f"loop_ota: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
-    if args.png:
-        plot(args.out, args.png)
+    save(top, args.out, args.png, (900, 480))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Drawn ptat_core: the four blocks placed around one routing channel, build/gds/ptat_core.gds."""
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -12,9 +11,7 @@ import mirrors  # noqa: E402
 import npn_array  # noqa: E402
 import resistors  # noqa: E402
 from layers import METAL3, METAL4, pin, place, rect  # noqa: E402
-
-LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                        "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+from layers import save  # noqa: E402
 
 # blocks below the channel, left to right, and above it; ports face the channel
 BELOW = [npn_array, resistors, capacitors]
@@ -129,16 +126,6 @@ def build(library):
     return top, ports
 
 
-def plot(gds, path):
-    import klayout.lay
-
-    view = klayout.lay.LayoutView()
-    view.load_layout(str(gds))
-    view.load_layer_props(str(LAYER_PROPERTIES))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 900, 450)
-
 
 def main():
     parser = argparse.ArgumentParser()
@@ -150,14 +137,7 @@ def main():
     top, ports = build(gdstk.read_gds(args.devices))
     for net in PORTS:
         pin(top, METAL4, net, *ports[net])
-    library = gdstk.Library()
-    library.add(top, *top.dependencies(True))
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"ptat_core: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
-    if args.png:
-        plot(args.out, args.png)
+    save(top, args.out, args.png, (900, 450))
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from layers import (GATPOLY, METAL1, METAL2, METAL3, METAL5, NWELL, PSD, RAIL,  # noqa: E402
                     THICK_OXIDE, TOPMETAL1, contact, finger_x, gate_tab, hline, label, pin, place,
                     rect, strip, strip_x, tap_row, track_line, via_stack, vline)
+from layers import save  # noqa: E402
 
 CELL = "startup"
 
@@ -249,18 +250,6 @@ def draw(library):
     return cell
 
 
-def plot(gds, path):
-    import klayout.lay
-
-    from ptat_core import LAYER_PROPERTIES
-
-    view = klayout.lay.LayoutView()
-    view.load_layout(str(gds))
-    view.load_layer_props(str(LAYER_PROPERTIES))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 700, 250)
-
 
 def main():
     parser = argparse.ArgumentParser()
@@ -270,14 +259,7 @@ def main():
     args = parser.parse_args()
 
     top = draw(gdstk.read_gds(args.devices))
-    library = gdstk.Library()
-    library.add(top, *top.dependencies(True))
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{CELL}: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
-    if args.png:
-        plot(args.out, args.png)
+    save(top, args.out, args.png, (700, 250))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """Drawn trim_mux: the trim string, its pass tree, the bit drivers and the TRIM input stages."""
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -10,11 +9,9 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from layers import (CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, TEXT, pin, place,  # noqa: E402
                     rect)
+from layers import save  # noqa: E402
 
 THICK_OXIDE = (44, 0)
-LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                        "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-
 PORTS = ["VDD", "VSS", "IOUT", "R2B", "VTAP", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "ENB",
          "VSEL"]
 
@@ -377,16 +374,6 @@ def build(library):
     return cell
 
 
-def plot(gds, path):
-    import klayout.lay
-
-    view = klayout.lay.LayoutView()
-    view.load_layout(str(gds))
-    view.load_layer_props(str(LAYER_PROPERTIES))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 1000, 280)
-
 
 def main():
     parser = argparse.ArgumentParser()
@@ -396,14 +383,7 @@ def main():
     args = parser.parse_args()
 
     top = build(gdstk.read_gds(args.devices))
-    library = gdstk.Library()
-    library.add(top, *top.dependencies(True))
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"trim_mux: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
-    if args.png:
-        plot(args.out, args.png)
+    save(top, args.out, args.png, (1000, 280))
 
 
 if __name__ == "__main__":
