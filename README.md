@@ -31,7 +31,7 @@ Its main figure is a reading that holds within 0.25 C while 100 mV of supply rip
 
 ## Results
 
-The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and every row below simulates its extracted netlist, with the other blocks as schematics. The other four blocks are drawn too, but their netlists, configurations and layout keys are not in the project yet (drawn_blocks in signoff/pending), and the wiring between blocks is not drawn; the sign-off's table calls such a run schematic, because not every cell is drawn. The figures come from the sign-off of `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/caution_therm.toml`, run 10, commit eed66da, started at 12:08 on 2026-12-26; doc/run_time.md), unless the row names another run. Every row of signoff/caution_therm.toml was met (14 of 14 items in 5255 s). Its planted circuit faults were still running, and signoff/ptat_core.toml had not started, when these figures were taken; run 8 caught every planted fault and ended in SIGNOFF PASS for both configurations. The whole .ci/run took more than the 60 minutes allowed (ci_time in signoff/pending): on this day's machine each 1 GHz ripple deck ran 54 to 73 minutes, against about 28 in run 7. The slow error figure is 1.02 C where runs 7 and 8 gave 1.21 C, because the function bench's sweep of one slow sample had left the normal state in those runs (doc/failures/function-sweep-state.md). Corners: tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). The last four rows are the project's own, beside the specification's rows.
+The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and every row below simulates its extracted netlist, with the other blocks as schematics. The other four blocks are drawn too, but their netlists, configurations and layout keys are not in the project yet (drawn_blocks in signoff/pending), and the wiring between blocks is not drawn; the sign-off's table calls such a run schematic, because not every cell is drawn. The figures come from the sign-off of `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/caution_therm.toml`, run 10, commit eed66da, started at 12:08 on 2026-12-26; doc/run_time.md), unless the row names another run. Every row of signoff/caution_therm.toml was met (14 of 14 items in 5255 s), its three planted circuit faults were caught (1053 s), and signoff/ptat_core.toml passed DRC, LVS, extraction, the collector_emitter row and its planted layout fault. Both configurations ended in SIGNOFF PASS. The whole .ci/run took 6642 s (110.7 minutes), more than the 60 minutes allowed (ci_time in signoff/pending): on this day's machine each 1 GHz ripple deck ran 54 to 73 minutes, against about 28 in run 7. The slow error figure is 1.02 C where runs 7 and 8 gave 1.21 C, because the function bench's sweep of one slow sample had left the normal state in those runs (doc/failures/function-sweep-state.md). Corners: tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). The last four rows are the project's own, beside the specification's rows.
 
 | Row | Limit | tt | slow | fast | State |
 | --- | --- | --- | --- | --- | --- |

@@ -17,7 +17,7 @@ Every run is `.ci/run` in a fresh clone with an empty HOME on this machine's eig
 | 7 | a10db00 | 06:18 (26th) | 4307 s (71.8 min) | 3279 s for the rows of caution_therm, 790 s for its faults | 1 GHz decks from 15.5 to 44.2 min | 15.5 min |
 | 8 | 0447c08 | 07:22 (26th) | 3934 s (65.6 min) | 3125 s for the rows of caution_therm, 632 s for its faults | | |
 | 9 | 303fac2 | 10:29 (26th) | stopped at 76 min | | | |
-| 10 | eed66da | 12:08 (26th) | over 100 min | 5255 s for the rows of caution_therm | 1 GHz decks, 54 to 73 min each | 11.3 min |
+| 10 | eed66da | 12:08 (26th) | 6642 s (110.7 min) | 5255 s for the rows of caution_therm, 1053 s for its faults | 1 GHz decks, 54 to 73 min each | 11.3 min |
 
 Runs 1 to 3 simulate the schematic core, runs 4 to 7 the extracted core (the sign-off then also runs signoff/ptat_core.toml, about 1.5 minutes). Runs 1 and 2 used the sparse solver in the ripple deck, run 3 KLU at every corner, runs 4 to 6 KLU at the slow corner only. During run 1 the crossing run (`make crossings CORES=3,6`) shared two of the cores for its first half hour, and a one-core test of the start-up crossing the next 13 minutes; run 2 had the machine to itself. During run 3 the kit's DRC deck and LVS ran on single layout blocks (about 15 s each, on one or two cores), and three single-corner benches ran beside it for about four minutes (`signoff sim signoff/caution_therm.toml function --corner tt`, `loop_stability --corner slow`, and `signoff run signoff/ptat_core.toml` on two cores). Run 3's figures equal run 2's except the ripple rows, which differ by at most 4e-5 C (KLU against sparse). During run 4 a diagnosis of the ripple row (nine single-thread ripple decks, doc/failures/extracted-ripple-coupling.md) and four single ripple decks shared the machine from its 20th minute; run 5 had the machine to itself, and so did run 6, which added the model bench (three runs of about 4 minutes each under load) and the second planted circuit fault (the function row at three corners; both circuit faults together took 78 s).
 
@@ -75,5 +75,5 @@ Run 8 took 65.6 minutes, so the benches that fill the end of the run were made c
 
 ## Run 10
 
-Run 10 (commit eed66da) had the changes above and the machine to itself but for single-thread jobs at the lowest group priority. Its sign-off began 3.6 minutes into the run. The function bench's 93 runs took 11.4 minutes (12:12 to 12:24), against 15.5 to 17.6 in runs 7 and 8, and every row of signoff/caution_therm.toml was met, 14 of 14 items in 5255 s. The 1 GHz ripple decks set the time: they started 11.3 to 20.5 minutes into the sign-off and ran 54 minutes (slow, KLU) and 69 to 73 minutes (tt and fast, sparse), where run 7's took about 28. The function bench, whose runs are mostly operating points and sweeps, ran at run 7's speed per iteration, so the day's machine was slower for the long transient decks alone; why is not known. The planted fault en_no_restore then ran its pin_levels decks at slow for more than 9 minutes each, where the early stop had brought a tt run to 2 minutes, because at -40 C the failing operating point itself takes that long. The whole run took over 100 minutes. ci_time stays in signoff/pending.
+Run 10 (commit eed66da) had the changes above and the machine to itself but for single-thread jobs at the lowest group priority. Its sign-off began 3.6 minutes into the run. The function bench's 93 runs took 11.4 minutes (12:12 to 12:24), against 15.5 to 17.6 in runs 7 and 8, and every row of signoff/caution_therm.toml was met, 14 of 14 items in 5255 s. The 1 GHz ripple decks set the time: they started 11.3 to 20.5 minutes into the sign-off and ran 54 minutes (slow, KLU) and 69 to 73 minutes (tt and fast, sparse), where run 7's took about 28. The function bench, whose runs are mostly operating points and sweeps, ran at run 7's speed per iteration, so the day's machine was slower for the long transient decks alone; why is not known. The planted fault en_no_restore then ran its pin_levels decks at slow for more than 12 minutes each, where the early stop had brought a tt run to 2 minutes, because at -40 C the failing operating point itself takes that long. The whole run took 6642 s (110.7 minutes) and ended in SIGNOFF PASS for both configurations, with every planted fault caught. ci_time stays in signoff/pending.
 
