@@ -383,3 +383,10 @@ a project row of signoff/caution_therm.toml or by a recorded run. Runs written a
      - medium
      - For the next work, which adds the thermal alarm.
      - Not covered in this revision.
+   * - S8
+     - Documents claimed the ripple row for single readings, not the mean, placed the ripple
+       nowhere, and omitted drawn blocks' ripple margin, EN-low overvoltages and a switched
+       sampling load.
+     - medium
+     - README, datasheet and drawn_blocks state each.
+     - Reading of the documents.

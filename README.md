@@ -2,7 +2,7 @@
 
 caution-therm is a PTAT temperature sensor IP in IHP SG13G2 for the laser-driver and SerDes die of an optical transceiver. It gives a voltage VPTAT of about 4.0 mV/K (1.20 V at 27 C) to a neighbouring ADC, and a PTAT bias current IBIAS for the same ADC. It runs from 3.0 to 3.6 V over junction temperatures from -40 to 125 C.
 
-Its main figure is a reading that holds within 0.25 C while 100 mV of supply ripple from 1 MHz to 1 GHz rides on its rail. A plain delta-VBE loop rectifies such ripple, because square-law devices and junctions turn gate-source and base-emitter ripple into a DC shift of current. caution-therm removes that shift with RC gate-source low-pass filters on the mirror gates (RF, CF), on the loop amplifier inputs (RFI, CFI) and on the trim switches' select lines (a filtered select rail, VSEL), with a capacitor on the loop amplifier's input tail (CTAIL) and with capacitors across the two core junctions (CQ). All of them sit in ptat_core. A second top cell, caution_therm_plain, is the same sensor without them, and the ripple testbench runs both side by side.
+Its main figure is the shift of VPTAT's mean, at most 0.25 C while 100 mV peak of supply ripple from 1 MHz to 1 GHz, applied at the source ahead of its 10 ohm, rides on its rail. The ripple itself also reaches VPTAT, so the ADC must average or filter each reading (doc/datasheet.md, Integration). A plain delta-VBE loop rectifies such ripple, because square-law devices and junctions turn gate-source and base-emitter ripple into a DC shift of current. caution-therm removes that shift with RC gate-source low-pass filters on the mirror gates (RF, CF), on the loop amplifier inputs (RFI, CFI) and on the trim switches' select lines (a filtered select rail, VSEL), with a capacitor on the loop amplifier's input tail (CTAIL) and with capacitors across the two core junctions (CQ). All of them sit in ptat_core. A second top cell, caution_therm_plain, is the same sensor without them, and the ripple testbench runs both side by side.
 
 ## Block diagram
 
@@ -31,7 +31,7 @@ Its main figure is a reading that holds within 0.25 C while 100 mV of supply rip
 
 ## Results
 
-The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and every row below simulates its extracted netlist, with the other blocks as schematics. The other four blocks are drawn too, but their netlists, configurations and layout keys are not in the project yet (drawn_blocks in signoff/pending), and the wiring between blocks is not drawn; the sign-off's table calls such a run schematic, because not every cell is drawn. The figures come from the sign-off of `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/caution_therm.toml`, run 10, commit eed66da, started at 12:08 on 2026-12-26; doc/run_time.md), unless the row names another run. Every row of signoff/caution_therm.toml was met (14 of 14 items in 5255 s), its three planted circuit faults were caught (1053 s), and signoff/ptat_core.toml passed DRC, LVS, extraction, the collector_emitter row and its planted layout fault. Both configurations ended in SIGNOFF PASS. The whole .ci/run took 6642 s (110.7 minutes), more than the 60 minutes allowed (ci_time in signoff/pending): on this day's machine each 1 GHz ripple deck ran 54 to 73 minutes, against about 28 in run 7. The slow error figure is 1.02 C where runs 7 and 8 gave 1.21 C, because the function bench's sweep of one slow sample had left the normal state in those runs (doc/failures/function-sweep-state.md). Corners: tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). The last four rows are the project's own, beside the specification's rows.
+The core ptat_core is drawn (doc/layout.md, 373.5 um x 146.0 um, 54532 um2) and every row below simulates its extracted netlist, with the other blocks as schematics. The other four blocks are drawn too, but their netlists, configurations and layout keys are not in the project yet (drawn_blocks in signoff/pending), and the wiring between blocks is not drawn; the sign-off's table calls such a run schematic, because not every cell is drawn. With the four drawn blocks extracted as well, the slow, 3.0 V, 1 GHz ripple point has no margin left: it fails the ripple row with 100 mV at the pin and sits on the limit with 100 mV at the source. The figures come from the sign-off of `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/caution_therm.toml`, run 10, commit eed66da, started at 12:08 on 2026-12-26; doc/run_time.md), unless the row names another run. Every row of signoff/caution_therm.toml was met (14 of 14 items in 5255 s), its three planted circuit faults were caught (1053 s), and signoff/ptat_core.toml passed DRC, LVS, extraction, the collector_emitter row and its planted layout fault. Both configurations ended in SIGNOFF PASS. The whole .ci/run took 6642 s (110.7 minutes), more than the 60 minutes allowed (ci_time in signoff/pending): on this day's machine each 1 GHz ripple deck ran 54 to 73 minutes, against about 28 in run 7. The slow error figure is 1.02 C where runs 7 and 8 gave 1.21 C, because the function bench's sweep of one slow sample had left the normal state in those runs (doc/failures/function-sweep-state.md). Corners: tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors and bipolars at wcs) and fast (ff, 125 C, 3.6 V, bcs). The last four rows are the project's own, beside the specification's rows.
 
 | Row | Limit | tt | slow | fast | State |
 | --- | --- | --- | --- | --- | --- |

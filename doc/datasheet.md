@@ -2,7 +2,7 @@
 
 caution_therm is a PTAT temperature sensor for the laser-driver and SerDes die of an optical transceiver, built in IHP SG13G2. It gives a voltage VPTAT of about 4.0 mV/K (1.20 V at 27 C) to a neighbouring ADC and sources a PTAT bias current IBIAS into the same ADC. The core is a delta-VBE loop of npn13G2 in a 1:8 common-centroid array (4 and 32 devices, with Q1's branch at three units of current, a density ratio of 24) with a cascoded sg13_hv PMOS mirror, closed by a folded-cascode amplifier. VPTAT is taken from a 32-tap trim string in the output branch and driven onto the ADC's sampling capacitor by a two-stage Miller buffer.
 
-A 100 mV peak supply ripple at 1, 10 and 100 MHz and 1 GHz shifts the reading by at most 0.25 C (0.231 C worst in run 10, extracted core). A plain delta-VBE loop rectifies such ripple, because the square-law devices and the junctions turn gate-source and base-emitter ripple into a DC shift of current. caution_therm removes that shift with RC gate-source low-pass filters on the mirror gates (RF, CF), on the loop amplifier inputs (RFI, CFI) and on the trim switches' select rail (VSEL), with a capacitor on the amplifier's input tail (CTAIL) and with capacitors across the two core junctions (CQ). All of them are placed in the drawn core, ptat_core.
+A 100 mV peak supply ripple at 1, 10 and 100 MHz and 1 GHz shifts the mean of VPTAT by at most 0.25 C (0.231 C worst in run 10, extracted core). The ripple itself also reaches VPTAT (Integration). A plain delta-VBE loop rectifies such ripple, because the square-law devices and the junctions turn gate-source and base-emitter ripple into a DC shift of current. caution_therm removes that shift with RC gate-source low-pass filters on the mirror gates (RF, CF), on the loop amplifier inputs (RFI, CFI) and on the trim switches' select rail (VSEL), with a capacitor on the amplifier's input tail (CTAIL) and with capacitors across the two core junctions (CQ). All of them are placed in the drawn core, ptat_core.
 
 ## Block diagram
 
@@ -38,6 +38,7 @@ The drawn core measures 373.5 um by 146.0 um (54532 um2, `signoff run signoff/pt
 | Parameter | Condition |
 | --- | --- |
 | Supply VDD | 3.0 to 3.6 V from a 10 ohm source |
+| Supply ripple | 100 mV peak from 1 MHz to 1 GHz at the source, ahead of its 10 ohm |
 | Junction temperature | -40 to 125 C |
 | VPTAT load | 2 pF (the ADC's sampling capacitor) |
 | IBIAS load | the ADC's diode-connected sg13_hv_nmos (4 um / 2 um) |
@@ -67,7 +68,7 @@ The corners are tt (27 C, 3.3 V), slow (ss, -40 C, 3.0 V, resistors, capacitors 
 | VPTAT slope, -40 to 125 C end points | 3.959 | 4.003 | 4.054 | mV/K | yes | extracted core |
 | Trim code found at 27 C | 8 | 16 | 28 | | yes | extracted core |
 | Error from the nominal line after the 27 C trim, -40 to 125 C (limit 2.0) | 0.060 | 0.096 | 1.34 | C | yes | extracted core |
-| Shift under 100 mV peak ripple, 1 MHz to 1 GHz, VDD 3.0 and 3.5 V (limit 0.25) | 0.00013 | 0.193 | 0.231 | C | no | extracted core |
+| Shift of VPTAT's mean under 100 mV peak ripple at the source, 1 MHz to 1 GHz, VDD 3.0 and 3.5 V (limit 0.25) | 0.00013 | 0.193 | 0.231 | C | no | extracted core |
 | Supply EMIRR, 100 mV peak, 1 MHz to 1 GHz | 40.7 | 42.2 | 105.5 | dB | no | extracted core |
 | Same shift without the filters (caution_therm_plain, for comparison) | 0.0077 | 5.13 | 7.11 | C | no | schematic |
 | DC supply sensitivity, 3.0 to 3.6 V, per 100 mV (limit 0.1) | 0.00048 | 0.00048 | 0.0013 | C | no | extracted core |
@@ -99,7 +100,8 @@ A higher code raises VPTAT. One step is about 0.45 % of the slope (0.445 to 0.45
 
 ## Integration
 
-- VPTAT is designed for the 2 pF sampling load. A larger or resistive load has not been simulated.
+- VPTAT is designed for the 2 pF sampling load. Only a static 2 pF load has been simulated. How fast VPTAT recovers when the ADC switches on a sampling capacitor at another voltage has not been simulated, so no acquisition time is given. A larger or resistive load has not been simulated either.
+- The ripple itself also reaches VPTAT, least attenuated at 1 MHz, so the ADC must average each reading over many periods of the lowest ripple frequency, or filter VPTAT, to stay within the ripple row's shift of the mean.
 - IBIAS is sourced from two cascoded mirror units and must be returned to VSS through the ADC's own diode. Over 0 to VDD - 0.7 V on the pin it changes by 0.088 % at tt, 0.0067 % at slow and 0.29 % at fast, and VPTAT by under 0.03 uV (`python3 benches/blocks/run.py benches/blocks/ibias_compliance.sp --corner C`, code 16, schematic core).
 - EN and TRIM4..TRIM0 are static VDD-level inputs with the levels of the static inputs table, driven through 1 kohm in the benches. A pin held high draws its pull-down current from the driver. No bench changes the code while the sensor runs.
 - With EN low, PGATE is pulled to VDD, so every mirror branch including IBIAS is off, and VPTAT is pulled to VSS (2.2 nV at the end of the start-up bench's 2 ms EN-low phase at tt).
@@ -108,7 +110,7 @@ A higher code raises VPTAT. One step is about 0.45 % of the slope (0.445 to 0.45
 
 ## Devices above the process rating
 
-The sg13_hv devices are rated for 3.3 V, while VDD reaches 3.6 V. The input inverters and the trim NOR gates are listed from their netlists. The other devices come from the stress run `python3 benches/blocks/run.py benches/blocks/startup_stress.sp --corner fast` (3.6 V, 125 C, schematic, doc/startup.md), which ramps the supply, holds EN low for 500 us and raises it again, and found them above the 3.3 V for which sg13_hv devices are specified. The stress run has not been repeated since the input stages were added. A static input sees its voltage for as long as the supply is up, a power-down switch for as long as EN holds it off or on, and an EN-low stack for as long as EN is low. No lifetime figure for 3.6 V on these devices was taken from the kit's documents, so the list is for the integrator's reliability review.
+The sg13_hv devices are rated for 3.3 V, while VDD reaches 3.6 V. The table covers the static states, with EN high and with EN low, and one start-up state, xmlp's, from the stress run named below. The voltages during supply ramps and EN edges on the present design are not in it. The input inverters and the trim NOR gates are listed from their netlists. The rows for ptat_core's mirror cascodes, loop_ota's input pair, cascodes and bias devices, and out_buffer's xpull and xtail come from an operating point of the whole sensor at fast and 3.6 V, code 16, with EN low. The other devices come from the stress run `python3 benches/blocks/run.py benches/blocks/startup_stress.sp --corner fast` (3.6 V, 125 C, schematic, doc/startup.md), which ramps the supply, holds EN low for 500 us and raises it again, and found them above the 3.3 V for which sg13_hv devices are specified. The stress run has not been repeated since the input stages were added. A static input sees its voltage for as long as the supply is up, a power-down switch for as long as EN holds it off or on, and an EN-low stack for as long as EN is low. No lifetime figure for 3.6 V on these devices was taken from the kit's documents, so the list is for the integrator's reliability review.
 
 | Device | Cell | Voltage above 3.3 V | Condition |
 | --- | --- | --- | --- |
@@ -122,6 +124,10 @@ The sg13_hv devices are rated for 3.3 V, while VDD reaches 3.6 V. The input inve
 | PGATE and PCAS injectors, upper devices | startup | Vds 3.59 V | EN low |
 | detector cascode xmsb | startup | Vds 3.48 V | EN low |
 | current limit output xmlp | startup | Vds 3.54 V | PCAS pulled down at start-up |
+| mirror cascodes xm1b to xm11b | ptat_core | Vgd up to VDD | EN low |
+| input pair XM1, XM2 | loop_ota | Vgs up to VDD | EN low |
+| cascodes XMC1, XMC2, upper sink devices XMS1_1, XMS2_1, bias devices XMNP1, XMNQ1, XMNS1 | loop_ota | Vgd up to VDD | EN low |
+| bias device xpull, tail source xtail | out_buffer | Vds up to VDD | EN low |
 
 The off stacks do not share the rail evenly because leakage sets their middle node near one end. The trim pass switches stay at or below 3.26 V above the string, because their select rail VSEL is filtered.
 
