@@ -390,3 +390,9 @@ a project row of signoff/caution_therm.toml or by a recorded run. Runs written a
      - medium
      - README, datasheet and drawn_blocks state each.
      - Reading of the documents.
+   * - S9
+     - The list of devices above 3.3 V with EN low came from fast alone and missed loop_ota's
+       tail XMT1, near VDD at tt and slow.
+     - medium
+     - The datasheet's table names XMT1 and its corners.
+     - Operating points of the whole sensor, schematic, 3.6 V, EN low, at tt, slow and fast.

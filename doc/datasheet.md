@@ -110,7 +110,7 @@ A higher code raises VPTAT. One step is about 0.45 % of the slope (0.445 to 0.45
 
 ## Devices above the process rating
 
-The sg13_hv devices are rated for 3.3 V, while VDD reaches 3.6 V. The table covers the static states, with EN high and with EN low, and one start-up state, xmlp's, from the stress run named below. The voltages during supply ramps and EN edges on the present design are not in it. The input inverters and the trim NOR gates are listed from their netlists. The rows for ptat_core's mirror cascodes, loop_ota's input pair, cascodes and bias devices, and out_buffer's xpull and xtail come from an operating point of the whole sensor at fast and 3.6 V, code 16, with EN low. The other devices come from the stress run `python3 benches/blocks/run.py benches/blocks/startup_stress.sp --corner fast` (3.6 V, 125 C, schematic, doc/startup.md), which ramps the supply, holds EN low for 500 us and raises it again, and found them above the 3.3 V for which sg13_hv devices are specified. The stress run has not been repeated since the input stages were added. A static input sees its voltage for as long as the supply is up, a power-down switch for as long as EN holds it off or on, and an EN-low stack for as long as EN is low. No lifetime figure for 3.6 V on these devices was taken from the kit's documents, so the list is for the integrator's reliability review.
+The sg13_hv devices are rated for 3.3 V, while VDD reaches 3.6 V. The table covers the static states, with EN high and with EN low, and one start-up state, xmlp's, from the stress run named below. The voltages during supply ramps and EN edges on the present design are not in it. The input inverters and the trim NOR gates are listed from their netlists. The rows for ptat_core's mirror cascodes, loop_ota's input pair, tail, cascodes and bias devices, and out_buffer's xpull and xtail come from operating points of the whole sensor at 3.6 V, code 16, with EN low. loop_ota's tail device XMT1 is above 3.3 V at tt and at slow process and temperature, not at fast; the other devices in these rows were read at fast. The other devices come from the stress run `python3 benches/blocks/run.py benches/blocks/startup_stress.sp --corner fast` (3.6 V, 125 C, schematic, doc/startup.md), which ramps the supply, holds EN low for 500 us and raises it again, and found them above the 3.3 V for which sg13_hv devices are specified. The stress run has not been repeated since the input stages were added. A static input sees its voltage for as long as the supply is up, a power-down switch for as long as EN holds it off or on, and an EN-low stack for as long as EN is low. No lifetime figure for 3.6 V on these devices was taken from the kit's documents, so the list is for the integrator's reliability review.
 
 | Device | Cell | Voltage above 3.3 V | Condition |
 | --- | --- | --- | --- |
@@ -127,6 +127,7 @@ The sg13_hv devices are rated for 3.3 V, while VDD reaches 3.6 V. The table cove
 | mirror cascodes xm1b to xm11b | ptat_core | Vgd up to VDD | EN low |
 | input pair XM1, XM2 | loop_ota | Vgs up to VDD | EN low |
 | cascodes XMC1, XMC2, upper sink devices XMS1_1, XMS2_1, bias devices XMNP1, XMNQ1, XMNS1 | loop_ota | Vgd up to VDD | EN low |
+| tail device XMT1 | loop_ota | Vds up to VDD | EN low, tt and slow |
 | bias device xpull, tail source xtail | out_buffer | Vds up to VDD | EN low |
 
 The off stacks do not share the rail evenly because leakage sets their middle node near one end. The trim pass switches stay at or below 3.26 V above the string, because their select rail VSEL is filtered.
